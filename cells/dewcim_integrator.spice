@@ -1,0 +1,52 @@
+.subckt dewcim_integrator SUM VCM VOUT RST PD IBO VDDA VSSA
+
+* POWER-DOWN CONTROL
+XPDI1 PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XPDI2 PDB PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+
+* BIAS FROM IBO (1 uA sunk by dewcim_bias)
+* PMOS reference diode, 1 uA
+XMPB IBO IBO VDDA VDDA sg13_lv_pmos w=4u l=2u
+* PMOS copies: NMOS sink diode and the two cascode gate stacks
+XMPB1 VBN2 IBO VDDA VDDA sg13_lv_pmos w=4u l=2u
+XMNB VBN2 VBN2 VSSA VSSA sg13_lv_nmos w=2u l=2u
+XMPB2 VCN IBO VDDA VDDA sg13_lv_pmos w=4u l=2u
+* weak NMOS diode lifts VCN about 0.2 V above VBN2 for the cascodes
+XMNC VCN VCN VSSA VSSA sg13_lv_nmos w=0.3u l=5u
+XMNB3 VCP VBN2 VSSA VSSA sg13_lv_nmos w=2u l=2u
+* weak PMOS diode puts VCP about 0.2 V below the mirror gate
+XMPC VCP VCP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
+
+* INPUT PAIR AND TAIL
+* tail 6 uA, wide and short in sat for headroom at ss_cold
+XMT TAIL IBO VDDA VDDA sg13_lv_pmos w=24u l=2u
+* long L, weak inversion: gm about 90 uS each at 3 uA; SUM on the output side
+XM1 F1 VCM TAIL VDDA sg13_lv_pmos w=20u l=1u
+XM2 F2 SUM TAIL VDDA sg13_lv_pmos w=20u l=1u
+
+* FOLDING SINKS AND CASCODES
+* 5 uA each: 3 from the pair, 2 for the cascode branch
+XMN3 F1 VBN2 VSSA VSSA sg13_lv_nmos w=10u l=2u
+XMN4 F2 VBN2 VSSA VSSA sg13_lv_nmos w=10u l=2u
+XMN5 MIRD VCN F1 VSSA sg13_lv_nmos w=4u l=0.5u
+XMN6 VOUT VCN F2 VSSA sg13_lv_nmos w=4u l=0.5u
+
+* TOP CASCODE MIRROR, LOW-VOLTAGE TYPE
+XMP3 T1 MIRD VDDA VDDA sg13_lv_pmos w=4u l=2u
+XMP4 T2 MIRD VDDA VDDA sg13_lv_pmos w=4u l=2u
+XMP5 MIRD VCP T1 VDDA sg13_lv_pmos w=4u l=0.5u
+XMP6 VOUT VCP T2 VDDA sg13_lv_pmos w=4u l=0.5u
+
+* POWER-DOWN CLAMPS (gates to their off rails)
+XPC1 IBO PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XPC2 MIRD PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XPC3 VCP PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XPC4 VBN2 PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XPC5 VCN PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+
+* FEEDBACK CAPACITOR AND RESET
+* 2.2 pF at 1.5 fF/um2; top plate on VOUT keeps SUM's parasitic small
+XCF VOUT SUM cap_cmim w=38.3u l=38.3u
+* L = 1 um for a low Vt at ss_cold; R_on about 2.5 kOhm there
+XSW VOUT RST SUM VSSA sg13_lv_nmos w=8u l=1u
+.ends dewcim_integrator
