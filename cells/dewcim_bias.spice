@@ -61,11 +61,11 @@ XMPD PX1 PG VDDA VDDA sg13_lv_pmos w=4u l=10u
 XMPDC PG VCASP PX1 VDDA sg13_lv_pmos w=4u l=1u
 XMPS PX2 PG VDDA VDDA sg13_lv_pmos w=4u l=10u
 XMPSC ID VCASP PX2 VDDA sg13_lv_pmos w=4u l=1u
-* 1/8 copy feeds the cascode bias diode
-XMPR VCASU PG VDDA VDDA sg13_lv_pmos w=0.5u l=10u
 * cascode gate about 0.15 V below the mirror's gate line
 XMPCB VCASP VCASP VDDA VDDA sg13_lv_pmos w=0.3u l=12u
 XNCB VCASP VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
+* copy feeds the unit cascode's diodes from VBN, not from PG, so no zero-current state exists
+XMPR VCASU VCASP VDDA VDDA sg13_lv_pmos w=0.3u l=12u
 
 * DE-INTEGRATION STEERING
 * NMOS switches: ID sits near VCM, where a PMOS switch would be off at ss_cold
