@@ -164,7 +164,7 @@ xl_ready l_ready ready vdd vss sg13g2_buf_1
 # edge must come before the slot ends; CODE is sampled 5 ns after VALID rises.
 proc read_code {j t_start t_end} {
     set text "meas tran tv$j when v(valid)=\$&vh rise=1 td=[format %.3fn $t_start]
-if tv$j > [format %.3fe-9 $t_end]
+if tv$j gt [format %.3fe-9 $t_end]
   echo \"error: conversion $j gave no VALID within its slot\"
   quit 1
 end
@@ -173,7 +173,7 @@ let ts$j = tv$j + 5e-9
 "
     for {set b 0} {$b < 7} {incr b} {
         append text "meas tran b${j}_$b find v(code$b) at=\$&ts$j
-if b${j}_$b > vh
+if b${j}_$b gt vh
   let code$j = code$j + [expr {1 << $b}]
 end
 "
@@ -225,12 +225,12 @@ proc transfer {} {
         append text [read_code $j $t0 $t1]
         append text "let err$j = abs(code$j - [expr {4 * $k}])
 echo \"code_$j = \$&code$j\"
-if err$j > err_max
+if err$j gt err_max
   let err_max = err$j
 end
 "
         if {$in_pattern} {
-            append text "if err$j > 2\n  let pattern_errors = pattern_errors + 1\nend\n"
+            append text "if err$j gt 2\n  let pattern_errors = pattern_errors + 1\nend\n"
         }
         incr j
     }
@@ -242,6 +242,179 @@ echo \"pattern_errors = \$&pattern_errors\"
     return $text
 }
 
-set f [open [file join $out transfer.sp] w]
-puts -nonewline $f [transfer]
-close $f
+
+# Weights set as the starting state of the 6T cells (after a power-down the cells hold them).
+proc weights_ic {word} {
+    set text ".ic"
+    set i 0
+    foreach b [bits $word] {
+        append text " v(xdut.xcol.q$i)=[expr {$b ? {{vdd}} : 0}]"
+        incr i
+    }
+    return "$text\n"
+}
+
+# Settling time of a line after release: the last time it lies outside a band around its value
+# at the end of the run. The band is the line's change for 0.2 % of its current.
+proc settle {name node tol_mv t_release} {
+    return "let vf_$name = $node\[length($node) - 1\]
+let out_$name = time * (abs($node - vf_$name) gt [expr {$tol_mv * 1e-3}])
+let ts_$name = (vecmax(out_$name) - [format %.3fe-9 $t_release]) * 1e6
+echo \"t_settle_${name}_us = \$&ts_$name\"
+"
+}
+
+# WAKEUP
+# From the power-down state (operating point with PD high), release, then a k = 16 conversion
+# requested from the start. The figure is the first VALID whose code is within 2 counts of 64.
+proc wakeup {} {
+    reset_events
+    set_word 0 0xFFFF
+    set_at conv 0 1
+    set t_stop 4200.0
+    set text [header "dewcim wakeup: PD release to a valid k = 16 code"]
+    append text [supplies {}] [sources] [weights_ic 0xFFFF]
+    append text "
+.control
+set num_threads=1
+.csparam vh={vdig/2}
+save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vcm) v(xdut.vcasu) v(xdut.ibo) v(xdut.dump)
+tran 0.5n [format %.1fn $t_stop]
+"
+    append text [settle vbn v(xdut.vbn) 0.1 $::t_release]
+    append text [settle pg v(xdut.xbias.pg) 0.25 $::t_release]
+    append text [settle vcasu v(xdut.vcasu) 1.0 $::t_release]
+    append text [settle ibo v(xdut.ibo) 0.25 $::t_release]
+    append text [settle vcm v(xdut.vcm) 1.0 $::t_release]
+    append text [settle dump v(xdut.dump) 1.0 $::t_release]
+    append text "let t_valid_us = 99
+let n = 1
+while n lt 4
+  meas tran tv when v(valid)=\$&vh rise=\$&n
+  let ts = tv + 5e-9
+  let code = 0
+"
+    for {set b 0} {$b < 7} {incr b} {
+        append text "  meas tran bit find v(code$b) at=\$&ts
+  if bit gt vh
+    let code = code + [expr {1 << $b}]
+  end
+"
+    }
+    append text "  echo \"code_\$&n = \$&code\"
+  if abs(code - 64) le 2
+    let t_valid_us = (tv - [format %.3fe-9 $::t_release]) * 1e6
+    break
+  end
+  let n = n + 1
+end
+echo \"t_valid_us = \$&t_valid_us\"
+.endc
+.end
+"
+    return $text
+}
+
+# POWER
+# Back-to-back k = 16 conversions; analog power is VDDA's, IREF included, over two whole frames
+# between VALID pulses.
+proc power {} {
+    reset_events
+    set_word 0 0xFFFF
+    set_at conv 0 1
+    set text [header "dewcim power: analog power over back-to-back full-scale conversions"]
+    append text [supplies {}] [sources] [weights_ic 0xFFFF]
+    append text "
+.control
+set num_threads=1
+.csparam vh={vdig/2}
+save v(valid) i(VDDA0)
+tran 0.5n 4900n
+meas tran t1 when v(valid)=\$&vh rise=2
+meas tran t3 when v(valid)=\$&vh rise=4
+meas tran ia avg i(VDDA0) from=\$&t1 to=\$&t3
+let p_analog_uw = -ia * \$&vh * 2 * 1e6
+echo \"p_analog_uw = \$&p_analog_uw\"
+.endc
+.end
+"
+    return $text
+}
+
+# SUPPLY
+# Clean zero frame and a clean k = 8 conversion, then the ripple starts on VDDA and VDD and a
+# second k = 8 conversion follows: the figure is the code shift.
+proc supply {} {
+    reset_events
+    set pattern 0x5A3C
+    set t 1650.0
+    set e [edge_after $t]
+    set t_end [convert $e 0xFFFF 100]
+    set t_ripple [expr {$t_end + 20.0}]
+    set e2 [edge_after [expr {$t_ripple + 40.0}]]
+    set t_end2 [convert $e2 0xFFFF 100]
+    set text [header "dewcim supply: k = 8 code shift under a 40 mV clock-rate ripple after the zero frame"]
+    append text [supplies [list $t_ripple]] [sources] [weights_ic $pattern]
+    append text [control_head [expr {$t_end2 + 10}]]
+    append text [read_code 0 [edge $e] $t_end] [read_code 1 [edge $e2] $t_end2]
+    append text "echo \"code_clean = \$&code0\"
+echo \"code_ripple = \$&code1\"
+let shift = abs(code1 - code0)
+echo \"shift = \$&shift\"
+.endc
+.end
+"
+    return $text
+}
+
+# POWERDOWN
+# Write a pattern, start a conversion and enter PD in its INT phase, hold PD and take VDDA's
+# current, release, then read the pattern back nibble by nibble through four conversions.
+proc powerdown {} {
+    reset_events
+    set pattern 0x5A3C
+    set t [write_word 1750.0 $pattern]
+    set e [edge_after [expr {$t + 25.0}]]
+    convert $e 0xFFFF 40
+    set t_pd [expr {[edge $e] + 200.0}]
+    set_at pd $t_pd 1
+    set t_meas0 [expr {$t_pd + 500.0}]
+    set t_meas1 [expr {$t_pd + 700.0}]
+    set t_rel [expr {$t_pd + 720.0}]
+    set_at pd $t_rel 0
+    set t [expr {$t_rel + 1750.0}]
+    set slots {}
+    foreach mask {0x000F 0x00F0 0x0F00 0xF000} {
+        set e [edge_after $t]
+        set k [popcount [expr {$pattern & $mask}]]
+        set t_end [convert $e $mask [expr {60 + 4 * $k}]]
+        lappend slots [list [edge $e] $t_end $k]
+        set t $t_end
+    }
+    set text [header "dewcim powerdown: VDDA current in power-down entered mid-frame, weights read back"]
+    append text [supplies {}] [sources] [control_head [expr {$t + 10}]]
+    append text "meas tran ipd avg i(VDDA0) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
+let i_vdda_na = -ipd * 1e9
+echo \"i_vdda_na = \$&i_vdda_na\"
+meas tran vfirst when v(valid)=\$&vh rise=1 td=[format %.3fn $t_pd] 
+let lost_bits = 0
+"
+    set j 0
+    foreach s $slots {
+        lassign $s t0 t1 k
+        append text [read_code $j $t0 $t1]
+        append text "let lost_bits = lost_bits + abs(floor(code$j / 4 + 0.5) - $k)\n"
+        incr j
+    }
+    append text "echo \"lost_bits = \$&lost_bits\"
+.endc
+.end
+"
+    return $text
+}
+
+foreach bench {transfer wakeup power supply powerdown} {
+    set f [open [file join $out $bench.sp] w]
+    puts -nonewline $f [$bench]
+    close $f
+}

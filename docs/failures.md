@@ -1,0 +1,68 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix now in the
+design. Figures come from schematic runs at the corner named.
+
+## Unit current at half its value (bias, tt)
+The reference diode was one W = 10 um, L = 20 um device for twenty W = 0.5 um units. Narrow
+devices carry less current per width, so Iu came out at 59 nA from 1.7 uA. The reference is now
+twenty devices of the unit's own geometry, which gives 102 nA from 2 uA.
+
+## Stacked leg devices 1.6 % weak (bias, tt)
+An 8x leg built from 2-series, 2-parallel groups of unit devices (for four times the unit's area)
+carried 1.6 % less than the same number of single units, because the lower device of each pair
+runs at a small Vds. The leg is now eight branches identical to a column unit. Matching comes
+from the units' own size instead: W/L = 1/40 puts them near strong inversion (gm/I about 11/V),
+about 1.4 % sigma each.
+
+## Gain error from SUM moving with k (column and integrator, tt)
+A single-stage OTA carrying k Iu through Cf needs an input difference of k Iu / gm, so SUM sat
+35 to 40 mV below VCM during a full-scale INT. The unit sources, with their drains on SUM, lose
+1.5 % per 100 mV of Vds, which gave a 0.9-count gain error at k = 16. Each unit and each leg
+branch now has its own cascode, and the error fell to 0.4 count.
+
+## Zero-current state in the cascode bias (bias, ss_cold)
+The cascode gate line VCASU was fed from a copy of the de-integration PMOS line, which is itself
+set by the cascoded leg: with no current anywhere the loop holds, and the ss_cold operating point
+found that state (VOUT did not move). VCASU is now fed from the VCASP branch, which VBN alone sets.
+
+## OTA output floor above VCM (integrator, tt)
+With the folding cascode gate at 0.69 V the NMOS stack needed VOUT above about 0.5 V, while the
+reset loop holds VOUT at VCM (0.44 V). The loop ran out of gain and SUM sat 65 mV off. The
+cascode gate diode was lengthened to give about 0.52 V, which leaves the folding nodes at 0.18 V.
+
+## Comparator hysteresis from its SR latch (comparator, tt)
+The latch's gates loaded the StrongARM outputs unequally, by the state held, and moved the
+threshold about 3 mV toward the previous decision. Identical minimum inverters now buffer both
+outputs into a NAND SR latch.
+
+## Comparator kickback through unequal source impedances (comparator, tt)
+The forming input channels kicked both gates by the same charge, but the 0.5 pF INP side moved
+four times more than the 2 pF INN side, and the threshold went past -12 mV. The tail now limits
+its current, and a small MIM capacitor from the inverted clock to each input takes the charge
+back. MOS dummies tried first did not track corners (tenfold spread); MIM caps do.
+
+## Miller kick from the latch nodes (comparator, tt)
+The X nodes rising at about 0.6 V/ns drove current through the input pair's Cgd into the input
+sources, about 1.5 mV differential. PMOS cascodes with their gates at VSSA now sit between the
+pair and X.
+
+## Comparator slow at ss_cold (comparator, ss_cold)
+A weak tail decided in 4.1 ns at ss_cold, and a stronger one drew 9.6 uA at tt. The tail is four
+times stronger and is cut once a decision is made: 2.8 ns and 7.7 uA.
+
+## d_cosim outputs start at 0 (controller)
+d_cosim holds every output at 0 through the operating point, which would start the analog blocks
+powered up and out of reset. RST_INT and PD_A leave the wrapper inverted and pass a kit inverter,
+and every controller flop resets to 0, so the operating point is the power-down state.
+
+## Bench traps met
+- vlnggen names its library after the first argument ending in ".v"; with .sv sources it wrote
+  build/.so. The Makefile renames it.
+- In an ngspice control block `>` redirects output and `let x = a > b` does not compare; the
+  benches use `gt`, `lt` and `le`.
+- After .noise the current plot holds only the integrated totals; the noise bench selects
+  noise1 before writing the spectra, and writes device vectors by name, because the kit
+  resistors' sub-source names contain spaces.
+- sinc^2(pi f T) ripples with period 1/T, far finer than a decade grid; the estimator resamples
+  between points up to 100/T and uses the mean of sin^2 above.
