@@ -1,0 +1,135 @@
+# command_bench.tcl -- procs shared by the command benches (noise.tcl, stability.tcl): they
+# write decks into SIGNOFF_DIR, run ngspice -b there and read figures from the logs.
+# A failure prints "<bench>: error: ..." on stderr and exits 1, so signoff sees the run fail.
+
+set ::bench_name [file tail [info script]]
+
+proc fail {msg} {
+    puts stderr "$::bench_name: error: $msg"
+    exit 1
+}
+
+proc env_var {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set (run through signoff sim)"
+    }
+    return $::env($name)
+}
+
+proc write_file {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+proc read_file {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Run ngspice -b on a deck in the run folder; a non-zero exit, any error line or a KLU
+# solver fails. ngspice exits 1 after reloading a raw file whose vector names hold spaces
+# (the kit resistor's sub-sources), so the table deck is judged by its output file instead.
+proc run_ngspice {dir deck {check_status 1}} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} msg] && $check_status} {
+        fail "ngspice failed on $deck: $msg (log $dir/$log)"
+    }
+    set text [read_file [file join $dir $log]]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\b|simulation interrupted|singular matrix|timestep too small} $line]} {
+            fail "ngspice reports \"[string trim $line]\" in $dir/$log"
+        }
+    }
+    if {[regexp {KLU} $text]} {
+        fail "$dir/$log: KLU in use; .noise needs the sparse solver"
+    }
+    return $text
+}
+
+# The last "name = number" that a log prints for name; missing is an error.
+proc figure {text name where} {
+    set found ""
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)" $line -> v]} {
+            set found $v
+        }
+    }
+    if {$found eq "" || ![string is double -strict $found]} {
+        fail "no figure $name in $where"
+    }
+    return $found
+}
+
+# A SPICE number with an SI suffix (38.3u, 2p, 1e-6).
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?} $text -> mant suf]} {
+        fail "not a SPICE number: $text"
+    }
+    set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    set s [string tolower $suf]
+    return [expr {$s eq "" ? double($mant) : $mant * [dict get $scale $s]}]
+}
+
+
+# Supplies, IREF and the column's DC controls of the AC benches (ports as in the macro). The 16 cells are held
+# written to 1 through their word lines (WE, D and every WL high): an operating point cannot
+# hold a latch's state from .nodeset, which gmin stepping drops.
+set ::supplies {
+* SUPPLIES
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+
+* IREF, 2 uA from a PMOS mirror on VDDA; its reference diode has a supply of its own
+IREFB irg 0 2u
+VREF vref 0 {vdd}
+XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
+XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
+VIREF iref_m iref 0
+
+* WEIGHTS: every cell written to 1 and held by its word line
+VWL wl 0 {vdig}
+VD d 0 {vdig}
+VWE we 0 {vdig}
+VPD pd 0 0
+VASSIST assist 0 0
+}
+set ::column {xcol sumc dump vbn vcasu ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae ped
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl d we vdda vssa dewcim_column}
+set ::loads {
+* LOADS: wire estimates and the comparator's input
+CW_SUM sum vssa 40f
+CW_VOUT vout vssa 15f
+CW_VBN vbn vssa 30f
+CW_VCASU vcasu vssa 20f
+CW_VCM vcm vssa 30f
+CW_IBO ibo vssa 10f
+CCMP vout vssa 10f
+}
+
+
+# Control lines that set the integrating operating point: with RST high IDC learns the
+# branches' current (twice, the second time with SUM at VCM as while integrating); then RST
+# goes low and IDC is trimmed until VOUT sits 0.1 V above VCM across the 1 GOhm of RDC.
+# Needs VRST, IDC (ideal, into SUM), RDC = 1 GOhm across Cf and VBR in series with the
+# column's SUM pin.
+set ::integrating_op {
+* branch current with the loop closed by the reset switch; then again with IDC carrying it,
+* so that the switch carries none and SUM sits at VCM as it does while integrating
+op
+let idcn = i(vbr)
+alter idc dc = idcn
+op
+* integrating: IDC cancels the branches, less what puts VOUT at VCM + 0.1 V
+let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / 1e9
+alter vrst dc = 0
+repeat 4
+  alter idc dc = idcn
+  op
+  let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / 1e9
+end
+alter idc dc = idcn
+op
+}
