@@ -82,9 +82,9 @@ set ::supplies {
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 
-* IREF, 2 uA from a PMOS mirror on VDDA; its reference diode has a supply of its own
+* IREF, 2 uA from a PMOS mirror on VDDA; VREF carries the reference diode's own current
 IREFB irg 0 2u
-VREF vref 0 {vdd}
+VREF vdda vref 0
 XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
 XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
 VIREF iref_m iref 0

@@ -5,7 +5,7 @@
 *             non-inverting (VCM) input: the loop's gain for an input-referred error,
 *             about 1 + C_SUM/Cf while integrating.
 *   A_supply  VOUT per volt on VDDA, with everything on VDDA rippling: OTA, bias, column and
-*             the IREF source (whose reference diode keeps a supply of its own).
+*             the IREF source and its reference diode.
 * So psrr_db is the supply ripple referred to the OTA's input. psrr_cmp_db refers instead the
 * ripple of VOUT - VCM, what the comparator sees (VCM follows VDDA through its divider).
 * The loop is integrating (RST low, 16 weights 1, AE and PED high): this is the state in which
@@ -17,9 +17,9 @@
 VDDA vdda 0 dc {vdd} ac 0
 VSSA vssa 0 0
 
-* IREF, 2 uA from a PMOS mirror on VDDA; its reference diode has a supply of its own
+* IREF, 2 uA from a PMOS mirror on VDDA; VREF carries the reference diode's own current
 IREFB irg 0 2u
-VREF vref 0 {vdd}
+VREF vdda vref 0
 XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
 XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
 VIREF iref_m iref 0

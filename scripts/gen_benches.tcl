@@ -121,9 +121,9 @@ VDD0 vdd0 0 {vdig}
     append text "VSSA vssa 0 0
 VSS vss 0 0
 
-* IREF, 2 uA from a PMOS mirror on VDDA; its reference diode has a supply of its own
+* IREF, 2 uA from a PMOS mirror on VDDA; VREF carries the reference diode's own current
 IREFB irg 0 2u
-VREF vref 0 {vdd}
+VREF vdda vref 0
 XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
 XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
 VIREF iref_m iref 0
@@ -186,7 +186,7 @@ proc control_head {tstop} {
 .control
 set num_threads=1
 .csparam vh={vdig/2}
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VIREF)
+save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VREF)
 tran 0.5n [format %.1fn $tstop]
 "
 }
@@ -316,8 +316,8 @@ echo \"t_valid_us = \$&t_valid_us\"
 }
 
 # POWER
-# Back-to-back k = 16 conversions; analog power is VDDA's, IREF included, over two whole frames
-# between VALID pulses.
+# Back-to-back k = 16 conversions; analog power is VDDA's, IREF included but not the bench's
+# reference diode, over two whole frames between VALID pulses.
 proc power {} {
     reset_events
     set_word 0 0xFFFF
@@ -328,12 +328,13 @@ proc power {} {
 .control
 set num_threads=1
 .csparam vh={vdig/2}
-save v(valid) i(VDDA0)
+save v(valid) i(VDDA0) i(VREF)
 tran 0.5n 4900n
 meas tran t1 when v(valid)=\$&vh rise=2
 meas tran t3 when v(valid)=\$&vh rise=4
 meas tran ia avg i(VDDA0) from=\$&t1 to=\$&t3
-let p_analog_uw = -ia * \$&vh * 2 * 1e6
+meas tran iref avg i(VREF) from=\$&t1 to=\$&t3
+let p_analog_uw = (-ia - iref) * \$&vh * 2 * 1e6
 echo \"p_analog_uw = \$&p_analog_uw\"
 .endc
 .end
@@ -394,7 +395,8 @@ proc powerdown {} {
     set text [header "dewcim powerdown: VDDA current in power-down entered mid-frame, weights read back"]
     append text [supplies {}] [sources] [control_head [expr {$t + 10}]]
     append text "meas tran ipd avg i(VDDA0) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
-let i_vdda_na = -ipd * 1e9
+meas tran iref avg i(VREF) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
+let i_vdda_na = (-ipd - iref) * 1e9
 echo \"i_vdda_na = \$&i_vdda_na\"
 meas tran vfirst when v(valid)=\$&vh rise=1 td=[format %.3fn $t_pd] 
 let lost_bits = 0
