@@ -36,21 +36,23 @@ XR19 VBN VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
 * DE-INTEGRATION LEG, EIGHT UNIT BRANCHES
 * separate instances, each a copy of a column unit with its cascode, so the 8:1 ratio matches
 XL0 LS0 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC0 PG VCASU LS0 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC0 PGL VCASU LS0 VSSA sg13_lv_nmos w=0.5u l=1u
 XL1 LS1 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC1 PG VCASU LS1 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC1 PGL VCASU LS1 VSSA sg13_lv_nmos w=0.5u l=1u
 XL2 LS2 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC2 PG VCASU LS2 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC2 PGL VCASU LS2 VSSA sg13_lv_nmos w=0.5u l=1u
 XL3 LS3 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC3 PG VCASU LS3 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC3 PGL VCASU LS3 VSSA sg13_lv_nmos w=0.5u l=1u
 XL4 LS4 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC4 PG VCASU LS4 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC4 PGL VCASU LS4 VSSA sg13_lv_nmos w=0.5u l=1u
 XL5 LS5 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC5 PG VCASU LS5 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC5 PGL VCASU LS5 VSSA sg13_lv_nmos w=0.5u l=1u
 XL6 LS6 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC6 PG VCASU LS6 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC6 PGL VCASU LS6 VSSA sg13_lv_nmos w=0.5u l=1u
 XL7 LS7 VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
-XLC7 PG VCASU LS7 VSSA sg13_lv_nmos w=0.5u l=1u
+XLC7 PGL VCASU LS7 VSSA sg13_lv_nmos w=0.5u l=1u
+* long devices leak with their gates at VSSA at ff_hot: short switches open these branches in PD
+XSPG PG PDB PGL VSSA sg13_lv_nmos w=2u l=0.13u
 * cascode gate: two diodes at 100 nA put the sources' drains about 0.25 V up
 XREP1 VCASU VCASU VREP VSSA sg13_lv_nmos w=0.5u l=1u
 XREP2 VREP VREP VSSA VSSA sg13_lv_nmos w=1u l=1u
@@ -73,7 +75,8 @@ XDS1 SUM DEINT ID VSSA sg13_lv_nmos w=0.5u l=0.13u
 XDS2 DUMP DEINTB ID VSSA sg13_lv_nmos w=0.5u l=0.13u
 
 * OTA BIAS SINK, 1 uA
-XIBO IBO VBN VSSA VSSA sg13_lv_nmos w=5u l=20u
+XIBO IBOS VBN VSSA VSSA sg13_lv_nmos w=5u l=20u
+XSIB IBO PDB IBOS VSSA sg13_lv_nmos w=1u l=0.13u
 
 * VCM DIVIDER, 0.37 VDDA
 * 17:10 in one resistor type, 0.4 uA; the cap holds VCM still against kickback
@@ -89,7 +92,8 @@ XRBA VCM VB1 VSSA rhigh w=0.5u l=13u
 
 * DUMP BUFFER
 * two-stage OTA in unity gain following VCM, sources up to 3 uA
-XDBS VBPD VBN VSSA VSSA sg13_lv_nmos w=5u l=20u
+XDBS VBPS VBN VSSA VSSA sg13_lv_nmos w=5u l=20u
+XDBW VBPD PDB VBPS VSSA sg13_lv_nmos w=1u l=0.13u
 XDBD VBPD VBPD VDDA VDDA sg13_lv_pmos w=2u l=2u
 XDBT DT VBPD VDDA VDDA sg13_lv_pmos w=4u l=2u
 XDB1 DM1 DUMP DT VDDA sg13_lv_pmos w=4u l=1u

@@ -13,7 +13,9 @@ XMNB VBN2 VBN2 VSSA VSSA sg13_lv_nmos w=2u l=2u
 XMPB2 VCN IBO VDDA VDDA sg13_lv_pmos w=4u l=2u
 * weak NMOS diode lifts VCN about 0.2 V above VBN2 for the cascodes
 XMNC VCN VCN VSSA VSSA sg13_lv_nmos w=0.3u l=5u
-XMNB3 VCP VBN2 VSSA VSSA sg13_lv_nmos w=2u l=2u
+XMNB3 VCPS VBN2 VSSA VSSA sg13_lv_nmos w=2u l=2u
+* short-channel switch: the long sink leaks with its gate at VSSA at ff_hot
+XSWC VCP PDB VCPS VSSA sg13_lv_nmos w=1u l=0.13u
 * weak PMOS diode puts VCP about 0.2 V below the mirror gate
 XMPC VCP VCP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
 
@@ -38,8 +40,8 @@ XMP5 MIRD VCP T1 VDDA sg13_lv_pmos w=4u l=0.5u
 XMP6 VOUT VCP T2 VDDA sg13_lv_pmos w=4u l=0.5u
 
 * POWER-DOWN CLAMPS (gates to their off rails)
+* MIRD is left free: clamped high it fed the folding stack's leakage (36 nA at ff_hot)
 XPC1 IBO PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XPC2 MIRD PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XPC3 VCP PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XPC4 VBN2 PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XPC5 VCN PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u

@@ -1,22 +1,4 @@
-// dewcim_ctrl: sequencer of the dewcim column (dual-slope readout, zero frame, power-down).
-//
-// One clock (clk, 100 MHz). Every flop resets asynchronously to 0 from arst_n = rst_n & ~pd, so
-// the power-down (PD) state is the all-zero state: pd_a and rst_int, which are high in PD, are
-// kept inverted in their flops (pd_a_n, rst_int_n). Every output is a flop or a flop through one
-// inverter; no output is decoded from several bits.
-//
-// Frame (counts in clocks):  RST T_RST (T_RST_LONG after a timeout) | INT T_INT | DEINT until CMP,
-// at most T_DEINT_MAX | END 1.  The first frame after wake-up is the zero frame (int_rows low);
-// its raw count is stored, and every later frame gives code = raw - zero, clamped to 0..127.
-//
-// Raw count: the number of clock periods with deint high. DEINT period n (n = 1, 2, ...) starts
-// at a clock edge; the edge that ends period n samples cmp. The samples at the end of periods 1
-// to T_LAT are ignored (the comparator, clocked from the first DEINT edge on, may still show the
-// previous decision); the first edge after that which samples cmp = 1 ends DEINT with raw = n.
-// This fixed latency is the same in the zero frame and is cancelled by the subtraction.
-//
-// cmp and conv are synchronous to clk (cmp comes from the comparator clocked by the gated clk);
-// rst_n and pd are asynchronous, and their release passes a 2-flop synchroniser.
+// Sequencer of the dewcim column: dual-slope read-out, zero frame and power-down.
 
 `timescale 1ns / 1ps
 `default_nettype none

@@ -161,7 +161,7 @@ xl_ready l_ready ready vdd vss sg13g2_buf_1
 }
 
 # Control lines reading the code of conversion j: the VALID pulse that follows the slot's start
-# edge must come before the slot ends; CODE is sampled 5 ns after VALID rises.
+# edge must come before the slot ends; CODE is read as VALID falls, a clock after it changed.
 proc read_code {j t_start t_end} {
     set text "meas tran tv$j when v(valid)=\$&vh rise=1 td=[format %.3fn $t_start]
 if tv$j gt [format %.3fe-9 $t_end]
@@ -169,10 +169,9 @@ if tv$j gt [format %.3fe-9 $t_end]
   quit 1
 end
 let code$j = 0
-let ts$j = tv$j + 5e-9
 "
     for {set b 0} {$b < 7} {incr b} {
-        append text "meas tran b${j}_$b find v(code$b) at=\$&ts$j
+        append text "meas tran b${j}_$b find v(code$b) when v(valid)=\$&vh fall=1 td=[format %.3fn $t_start]
 if b${j}_$b gt vh
   let code$j = code$j + [expr {1 << $b}]
 end
@@ -183,9 +182,9 @@ end
 
 proc control_head {tstop} {
     return "
+.csparam vh={vdig/2}
 .control
 set num_threads=1
-.csparam vh={vdig/2}
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VREF)
 tran 0.5n [format %.1fn $tstop]
 "
@@ -254,13 +253,17 @@ proc weights_ic {word} {
     return "$text\n"
 }
 
-# Settling time of a line after release: the last time it lies outside a band around its value
-# at the end of the run. The band is the line's change for 0.2 % of its current.
-proc settle {name node tol_mv t_release} {
-    return "let vf_$name = $node\[length($node) - 1\]
-let out_$name = time * (abs($node - vf_$name) gt [expr {$tol_mv * 1e-3}])
+# Settling of a bias line after release, judged where the zero code is taken: the last time
+# before the zero frame's INT that the line lies outside a band around its value then (the band
+# is its change for 0.2 % of its current), and its drift from there to the first conversion's INT.
+proc settle {name node tol_mv t_release t_zero t_first} {
+    return "meas tran vz_$name avg $node from=[format %.3fn [expr {$t_zero - 1.0}]] to=[format %.3fn $t_zero]
+meas tran vc_$name avg $node from=[format %.3fn [expr {$t_first - 1.0}]] to=[format %.3fn $t_first]
+let out_$name = time * (time lt [format %.3fe-9 $t_zero]) * (abs($node - vz_$name) gt [expr {$tol_mv * 1e-3}])
 let ts_$name = (vecmax(out_$name) - [format %.3fe-9 $t_release]) * 1e6
+let dv_$name = (vc_$name - vz_$name) * 1e3
 echo \"t_settle_${name}_us = \$&ts_$name\"
+echo \"drift_${name}_mv = \$&dv_$name\"
 "
 }
 
@@ -275,27 +278,28 @@ proc wakeup {} {
     set text [header "dewcim wakeup: PD release to a valid k = 16 code"]
     append text [supplies {}] [sources] [weights_ic 0xFFFF]
     append text "
+.csparam vh={vdig/2}
 .control
 set num_threads=1
-.csparam vh={vdig/2}
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vcm) v(xdut.vcasu) v(xdut.ibo) v(xdut.dump)
+save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vcm) v(xdut.vcasu) v(xdut.ibo)
 tran 0.5n [format %.1fn $t_stop]
 "
-    append text [settle vbn v(xdut.vbn) 0.1 $::t_release]
-    append text [settle pg v(xdut.xbias.pg) 0.25 $::t_release]
-    append text [settle vcasu v(xdut.vcasu) 1.0 $::t_release]
-    append text [settle ibo v(xdut.ibo) 0.25 $::t_release]
-    append text [settle vcm v(xdut.vcm) 1.0 $::t_release]
-    append text [settle dump v(xdut.dump) 1.0 $::t_release]
+    # zero frame INT from the 107th rising edge after release, the first conversion's from the 148th
+    set first [edge_after $::t_release]
+    set t_zero [edge [expr {$first + 106}]]
+    set t_conv [edge [expr {$first + 147}]]
+    foreach {name node tol} {vbn v(xdut.vbn) 0.1 pg v(xdut.xbias.pg) 0.25 vcasu v(xdut.vcasu) 1.0
+                              ibo v(xdut.ibo) 0.25 vcm v(xdut.vcm) 1.0} {
+        append text [settle $name $node $tol $::t_release $t_zero $t_conv]
+    }
     append text "let t_valid_us = 99
 let n = 1
 while n lt 4
   meas tran tv when v(valid)=\$&vh rise=\$&n
-  let ts = tv + 5e-9
   let code = 0
 "
     for {set b 0} {$b < 7} {incr b} {
-        append text "  meas tran bit find v(code$b) at=\$&ts
+        append text "  meas tran bit find v(code$b) when v(valid)=\$&vh fall=\$&n
   if bit gt vh
     let code = code + [expr {1 << $b}]
   end
@@ -325,13 +329,13 @@ proc power {} {
     set text [header "dewcim power: analog power over back-to-back full-scale conversions"]
     append text [supplies {}] [sources] [weights_ic 0xFFFF]
     append text "
+.csparam vh={vdig/2}
 .control
 set num_threads=1
-.csparam vh={vdig/2}
 save v(valid) i(VDDA0) i(VREF)
 tran 0.5n 4900n
-meas tran t1 when v(valid)=\$&vh rise=2
-meas tran t3 when v(valid)=\$&vh rise=4
+meas tran t1 when v(valid)=\$&vh rise=1
+meas tran t3 when v(valid)=\$&vh rise=3
 meas tran ia avg i(VDDA0) from=\$&t1 to=\$&t3
 meas tran iref avg i(VREF) from=\$&t1 to=\$&t3
 let p_analog_uw = (-ia - iref) * \$&vh * 2 * 1e6
@@ -398,7 +402,9 @@ proc powerdown {} {
 meas tran iref avg i(VREF) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
 let i_vdda_na = (-ipd - iref) * 1e9
 echo \"i_vdda_na = \$&i_vdda_na\"
-meas tran vfirst when v(valid)=\$&vh rise=1 td=[format %.3fn $t_pd] 
+meas tran vfirst when v(valid)=\$&vh rise=1 td=[format %.3fn $t_pd]
+let valid_interrupted = vfirst lt [format %.3fe-9 $t_rel]
+echo \"valid_interrupted = \$&valid_interrupted\"
 let lost_bits = 0
 "
     set j 0

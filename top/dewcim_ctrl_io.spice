@@ -1,14 +1,3 @@
-* dewcim_ctrl_io: the dewcim controller (rtl/dewcim_ctrl.sv) in ngspice, with kit cells on every pin.
-*
-* The logic runs in the d_cosim code model from build/dewcim_ctrl_cosim.so (`make`). $ROOT is the
-* project's root: signoff writes it into this file when a deck includes it; to run a deck by hand,
-* write the path in its place. Each input pin passes a kit buffer, then an adc_bridge at vdig/2;
-* each output a dac_bridge (0 / vdig, 50 ps edges), then a kit cell on VDD/VSS. RST_INT, DEINT
-* and INT_ROWS drive the largest loads (reset switch, 8x current steering, 16 row gates): x4 cells.
-* RST_INT and PD_A come out of d_cosim inverted and pass an inverter, so that they are high at the
-* operating point, where d_cosim holds every output at 0: the circuit starts in the PD state.
-* Port order: inputs, outputs, supplies.
-
 .subckt dewcim_ctrl_io CLK RST_N PD CONV CMP RST_INT INT_ROWS INT_PED DEINT CMP_EN PD_A ASSIST
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 VALID READY VDD VSS
 
@@ -27,9 +16,12 @@ aadc [b_clk b_rstn b_pd b_conv b_cmp] [d_clk d_rstn d_pd d_conv d_cmp] ctrl_adc
 actrl [d_clk d_rstn d_pd d_conv d_cmp]
 + [d_rstint_n d_introws d_intped d_deint d_cmpen d_pda_n d_assist
 +  d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_ready] ctrl_cosim
+* signoff writes the project root over $ROOT; a deck run by hand needs the path written in.
+* The instance lists [clk rst_n pd conv cmp] = din[4:0] and [rst_int_n .. ready] = dout[15:0].
 .model ctrl_cosim d_cosim simulation="$ROOT/build/dewcim_ctrl_cosim.so" delay=100p
 
-* Digital to analog, 0 / vdig with 50 ps edges.
+* Digital to analog, 0 / vdig with 50 ps edges. RST_INT and PD_A leave d_cosim inverted and pass
+* an inverter: d_cosim holds its outputs at 0 through the operating point, which is then the PD state.
 adac [d_rstint_n d_introws d_intped d_deint d_cmpen d_pda_n d_assist
 +  d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_ready]
 + [a_rstint_n a_introws a_intped a_deint a_cmpen a_pda_n a_assist

@@ -1,0 +1,95 @@
+# dewcim
+
+dewcim is a charge-domain compute-in-memory column for the IHP SG13G2 process. It holds 16
+binary weights in 6T cells, multiplies them by 16 binary activations, and returns the number of
+active products k = popcount(W & A) as a 7-bit code of 4 counts per product (0 to 64). The
+read-out is dual slope: each active cell steers a 100 nA unit current out of the summing node of
+an integrator for 32 clocks, then an 8x current removes the charge while a counter runs until a
+comparator trips. An always-on pedestal cell makes the zero conversion, taken once at wake-up,
+count above zero, and it is subtracted from every code. The macro runs from one 1.08 to 1.32 V
+supply shared with logic, over -40 to 85 C, at a 100 MHz clock, and has a power-down pin.
+
+Every analog block is hand-written SPICE on the kit's devices; the controller is SystemVerilog,
+run inside ngspice through d_cosim and Verilator.
+
+## Block diagram
+
+```
+ A[15:0] ─► row drivers (kit cells: A AND INT_ROWS) ─► AE[15:0] ─┐    WL[15:0] D WE
+                                                                 ▼         ▼
+                          ┌───────────────────────────────────────────────────┐
+                          │ dewcim_column: 16 x (6T + cascoded unit branch    │
+                          │ steered to SUM or DUMP), steered pedestal,        │
+                          │ write drivers                                     │
+                          └──┬──────────────┬──────────────────▲──▲───────────┘
+                        DUMP │         SUM  │           VBN VCASU│  │
+ IREF ─► ┌──────────────┐◄───┘  8·Iu        │   ┌─────────────────┐
+   PD ─► │ dewcim_bias  │───────────────────┼──►│dewcim_integrator│─VOUT─┐
+ DEINT─► │ mirrors, VCM │───VCM─────────────┼──►│ OTA, Cf, reset  │      ▼
+ASSIST─► │ DUMP buffer  │───IBO─────────────┴──►└───────▲─────────┘ ┌──────────────────┐
+         └──────────────┘                           RST │ CLR       │dewcim_comparator │◄─ VCM
+ CLK RST_N PD CONV ─► ┌─────────────────┐───────────────┘  CLKC ──► │ PMOS StrongARM+SR│
+                      │ dewcim_ctrl (SV)│◄──────────────── CMP ──── └──────────────────┘
+ CODE[6:0] VALID READY◄└─────────────────┘  (d_cosim, kit cells at every analog input)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| pin | direction | meaning |
+|---|---|---|
+| VDDA, VSSA | supply | analog blocks |
+| VDD, VSS | supply | kit cells and controller (same voltage as VDDA) |
+| IREF | input | 2 uA sunk into the macro; opened in power-down |
+| CLK | input | 100 MHz |
+| RST_N | input | asynchronous logic reset, active low |
+| PD | input | asynchronous power-down, active high |
+| CONV | input | conversion request |
+| A0..A15 | input | activations |
+| WL0..WL15, D, WE | input | weight write: WE high, D, one word-line pulse per row |
+| CODE0..CODE6 | output | code, 0 to 64 |
+| VALID | output | one clock with each new code |
+| READY | output | awake and idle: weights may be written |
+
+After PD falls, a 2-clock synchroniser leads into WAKE, 100 clocks with the integrator held in
+reset and the bias start-up assists on for the first 50. The zero frame follows, then READY
+rises. A frame is RST 4 clocks, INT 32, DEINT until the comparator trips (at most 100), END 1.
+
+| item | timing |
+|---|---|
+| CONV | Sampled on rising CLK edges in IDLE and in END. If high, RST starts on the next clock, so frames run back to back while CONV stays high. |
+| A | Read only while INT_ROWS is high. Hold it stable from the edge that samples CONV high to the end of INT: 36 clocks, or 64 after a timeout. |
+| VALID | High for one clock from the edge that ends DEINT. CODE changes on that edge and holds until the next VALID. |
+| READY | High only in IDLE, awake, with the zero code taken. Weights may be written only while it is high; it stays low through back-to-back frames. |
+| RST | The integrator is held in reset in PD, WAKE, RST and IDLE; it is released only in INT, DEINT and END. |
+
+A frame that reaches the DEINT limit raises no VALID and is followed by a 32-clock reset. PD
+acts at once, with or without a clock: an interrupted frame raises no VALID.
+
+## Commands
+
+```
+make demo    # one whole-macro conversion sequence at typical; prints its codes
+make test    # own tests, then `signoff run signoff/dewcim.toml`, then the pending list
+```
+
+`make` builds the controller's library (build/dewcim_ctrl_cosim.so) with `ngspice vlnggen`.
+The sign-off needs the `signoff` command, a tool this project uses and does not contain. Its
+last line is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every
+failing item is on signoff/pending, the list of what is not met or not built yet.
+
+## Files
+
+| path | contents |
+|---|---|
+| cells/ | the four analog blocks (dewcim_column is typed out by scripts/gen_column.tcl) |
+| top/ | the macro netlist and the controller's ngspice wrapper |
+| rtl/ | the controller and its d_cosim wrapper |
+| benches/ | ngspice decks and Tcl command benches; the whole-macro decks are typed out by scripts/gen_benches.tcl |
+| scripts/ | generators and the noise estimator |
+| tests/ | tcltest suites; tests/cases holds their input decks |
+| signoff/ | the locked rows, the configuration and the pending list |
+| doc/, docs/ | design review record, review state, design failures |
