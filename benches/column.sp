@@ -111,6 +111,8 @@ echo "budget for q_branch: 0.16 fC per branch per frame"
 if q0_min > 0.5 * vlogic
   echo "q_branch_fc = $&q_branch_fc"
   echo "q_branch_counts = $&q_branch_counts"
+  let q_branch_abs_fc = abs(q_branch_fc)
+  echo "q_branch_abs_fc = $&q_branch_abs_fc"
 else
   echo "error: weight 0 did not hold at 1; no q_branch"
 end
