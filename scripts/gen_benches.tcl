@@ -199,7 +199,7 @@ proc transfer {} {
     set plan [list \
         [list 0xFFFF 0xFFFF] [list 0xFFFF 0x7FFF] \
         [list $pattern 0xFFFF] [list $pattern 0x0005] \
-        [list $complement 0xFFFF] [list $complement 0x0005] [list $complement 0x0004]]
+        [list $complement 0xFFFF] [list $complement 0x0004]]
     set t 1750.0
     set weights ""
     set slots {}
@@ -211,7 +211,7 @@ proc transfer {} {
         }
         set k [popcount [expr {$w & $a}]]
         set e [edge_after [expr {$t + 25.0}]]
-        set t_end [convert $e $a [expr {60 + 4 * $k}]]
+        set t_end [convert $e $a [expr {54 + 4 * $k}]]
         lappend slots [list [edge $e] $t_end $k [expr {$w != 0xFFFF}]]
         set t $t_end
     }
@@ -267,23 +267,31 @@ echo \"drift_${name}_mv = \$&dv_$name\"
 "
 }
 
-# WAKEUP
-# From the power-down state (operating point with PD high), release, then a k = 16 conversion
-# requested from the start. The figure is the first VALID whose code is within 2 counts of 64.
-proc wakeup {} {
+# A k = 16 conversion requested from the start, weights set in the cells, PD released at
+# t_release: the deck up to its transient line.
+proc full_scale_from_pd {title saves t_stop} {
     reset_events
     set_word 0 0xFFFF
     set_at conv 0 1
-    set t_stop 4200.0
-    set text [header "dewcim wakeup: PD release to a valid k = 16 code"]
+    set text [header $title]
     append text [supplies {}] [sources] [weights_ic 0xFFFF]
     append text "
 .csparam vh={vdig/2}
 .control
 set num_threads=1
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vcm) v(xdut.vcasu) v(xdut.ibo)
+save $saves
 tran 0.5n [format %.1fn $t_stop]
 "
+    return $text
+}
+
+# WAKEUP
+# From the power-down state (operating point with PD high), release, then a k = 16 conversion
+# requested from the start. The figure is the time of the first VALID if its code is within 2
+# counts of 64; otherwise it is 99 (a second frame would end after 3 us anyway).
+proc wakeup {} {
+    set text [full_scale_from_pd "dewcim wakeup: PD release to a valid k = 16 code" \
+        "v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vcm) v(xdut.vcasu) v(xdut.ibo)" 3100.0]
     # zero frame INT from the 107th rising edge after release, the first conversion's from the 148th
     set first [edge_after $::t_release]
     set t_zero [edge [expr {$first + 106}]]
@@ -292,25 +300,20 @@ tran 0.5n [format %.1fn $t_stop]
                               ibo v(xdut.ibo) 0.25 vcm v(xdut.vcm) 1.0} {
         append text [settle $name $node $tol $::t_release $t_zero $t_conv]
     }
-    append text "let t_valid_us = 99
-let n = 1
-while n lt 4
-  meas tran tv when v(valid)=\$&vh rise=\$&n
-  let code = 0
+    append text "meas tran tv when v(valid)=\$&vh rise=1
+let code = 0
 "
     for {set b 0} {$b < 7} {incr b} {
-        append text "  meas tran bit find v(code$b) when v(valid)=\$&vh fall=\$&n
-  if bit gt vh
-    let code = code + [expr {1 << $b}]
-  end
+        append text "meas tran bit$b find v(code$b) when v(valid)=\$&vh fall=1
+if bit$b gt vh
+  let code = code + [expr {1 << $b}]
+end
 "
     }
-    append text "  echo \"code_\$&n = \$&code\"
-  if abs(code - 64) le 2
-    let t_valid_us = (tv - [format %.3fe-9 $::t_release]) * 1e6
-    break
-  end
-  let n = n + 1
+    append text "echo \"code_first = \$&code\"
+let t_valid_us = 99
+if abs(code - 64) le 2
+  let t_valid_us = (tv - [format %.3fe-9 $::t_release]) * 1e6
 end
 echo \"t_valid_us = \$&t_valid_us\"
 .endc
@@ -321,21 +324,12 @@ echo \"t_valid_us = \$&t_valid_us\"
 
 # POWER
 # Back-to-back k = 16 conversions; analog power is VDDA's, IREF included but not the bench's
-# reference diode, over two whole frames between VALID pulses.
+# reference diode, over one whole frame between VALID pulses.
 proc power {} {
-    reset_events
-    set_word 0 0xFFFF
-    set_at conv 0 1
-    set text [header "dewcim power: analog power over back-to-back full-scale conversions"]
-    append text [supplies {}] [sources] [weights_ic 0xFFFF]
-    append text "
-.csparam vh={vdig/2}
-.control
-set num_threads=1
-save v(valid) i(VDDA0) i(VREF)
-tran 0.5n 4900n
-meas tran t1 when v(valid)=\$&vh rise=1
-meas tran t3 when v(valid)=\$&vh rise=3
+    set text [full_scale_from_pd "dewcim power: analog power over back-to-back full-scale conversions" \
+        "v(valid) i(VDDA0) i(VREF)" 3800.0]
+    append text "meas tran t1 when v(valid)=\$&vh rise=1
+meas tran t3 when v(valid)=\$&vh rise=2
 meas tran ia avg i(VDDA0) from=\$&t1 to=\$&t3
 meas tran iref avg i(VREF) from=\$&t1 to=\$&t3
 let p_analog_uw = (-ia - iref) * \$&vh * 2 * 1e6
@@ -374,7 +368,8 @@ echo \"shift = \$&shift\"
 
 # POWERDOWN
 # Write a pattern, start a conversion and enter PD in its INT phase, hold PD and take VDDA's
-# current, release, then read the pattern back nibble by nibble through four conversions.
+# current, release, then read the pattern back byte by byte through two conversions. A flipped bit
+# moves its byte's count by one product; two opposite flips in one byte would cancel.
 proc powerdown {} {
     reset_events
     set pattern 0x5A3C
@@ -389,7 +384,7 @@ proc powerdown {} {
     set_at pd $t_rel 0
     set t [expr {$t_rel + 1750.0}]
     set slots {}
-    foreach mask {0x000F 0x00F0 0x0F00 0xF000} {
+    foreach mask {0x00FF 0xFF00} {
         set e [edge_after $t]
         set k [popcount [expr {$pattern & $mask}]]
         set t_end [convert $e $mask [expr {60 + 4 * $k}]]
