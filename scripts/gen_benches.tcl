@@ -161,19 +161,22 @@ xl_ready l_ready ready vdd vss sg13g2_buf_1
 }
 
 # Control lines reading the code of conversion j: the VALID pulse that follows the slot's start
-# edge must come before the slot ends; CODE is read as VALID falls, a clock after it changed.
+# edge must come before the slot ends; CODE is read while VALID is high, 2 to 8 ns after it rose,
+# as each line's largest value in that window. The sums are named conv*: a vector named code0
+# would replace the node voltage of the same name.
 proc read_code {j t_start t_end} {
     set text "meas tran tv$j when v(valid)=\$&vh rise=1 td=[format %.3fn $t_start]
 if tv$j gt [format %.3fe-9 $t_end]
   echo \"error: conversion $j gave no VALID within its slot\"
   quit 1
 end
-let code$j = 0
+let conv$j = 0
+let win$j = (time gt (tv$j + 2e-9)) * (time lt (tv$j + 8e-9))
 "
     for {set b 0} {$b < 7} {incr b} {
-        append text "meas tran b${j}_$b find v(code$b) when v(valid)=\$&vh fall=1 td=[format %.3fn $t_start]
+        append text "let b${j}_$b = vecmax(v(code$b) * win$j)
 if b${j}_$b gt vh
-  let code$j = code$j + [expr {1 << $b}]
+  let conv$j = conv$j + [expr {1 << $b}]
 end
 "
     }
@@ -222,8 +225,8 @@ proc transfer {} {
     foreach s $slots {
         lassign $s t0 t1 k in_pattern
         append text [read_code $j $t0 $t1]
-        append text "let err$j = abs(code$j - [expr {4 * $k}])
-echo \"code_$j = \$&code$j\"
+        append text "let err$j = abs(conv$j - [expr {4 * $k}])
+echo \"code_$j = \$&conv$j\"
 if err$j gt err_max
   let err_max = err$j
 end
@@ -302,9 +305,10 @@ proc wakeup {} {
     }
     append text "meas tran tv when v(valid)=\$&vh rise=1
 let code = 0
+let win = (time gt (tv + 2e-9)) * (time lt (tv + 8e-9))
 "
     for {set b 0} {$b < 7} {incr b} {
-        append text "meas tran bit$b find v(code$b) when v(valid)=\$&vh fall=1
+        append text "let bit$b = vecmax(v(code$b) * win)
 if bit$b gt vh
   let code = code + [expr {1 << $b}]
 end
@@ -331,8 +335,8 @@ proc power {} {
     append text "meas tran t1 when v(valid)=\$&vh rise=1
 meas tran t3 when v(valid)=\$&vh rise=2
 meas tran ia avg i(VDDA0) from=\$&t1 to=\$&t3
-meas tran iref avg i(VREF) from=\$&t1 to=\$&t3
-let p_analog_uw = (-ia - iref) * \$&vh * 2 * 1e6
+meas tran idiode avg i(VREF) from=\$&t1 to=\$&t3
+let p_analog_uw = (-ia - idiode) * \$&vh * 2 * 1e6
 echo \"p_analog_uw = \$&p_analog_uw\"
 .endc
 .end
@@ -356,9 +360,9 @@ proc supply {} {
     append text [supplies [list $t_ripple]] [sources] [weights_ic $pattern]
     append text [control_head [expr {$t_end2 + 10}]]
     append text [read_code 0 [edge $e] $t_end] [read_code 1 [edge $e2] $t_end2]
-    append text "echo \"code_clean = \$&code0\"
-echo \"code_ripple = \$&code1\"
-let shift = abs(code1 - code0)
+    append text "echo \"code_clean = \$&conv0\"
+echo \"code_ripple = \$&conv1\"
+let shift = abs(conv1 - conv0)
 echo \"shift = \$&shift\"
 .endc
 .end
@@ -394,8 +398,8 @@ proc powerdown {} {
     set text [header "dewcim powerdown: VDDA current in power-down entered mid-frame, weights read back"]
     append text [supplies {}] [sources] [control_head [expr {$t + 10}]]
     append text "meas tran ipd avg i(VDDA0) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
-meas tran iref avg i(VREF) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
-let i_vdda_na = (-ipd - iref) * 1e9
+meas tran idiode avg i(VREF) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
+let i_vdda_na = (-ipd - idiode) * 1e9
 echo \"i_vdda_na = \$&i_vdda_na\"
 meas tran vfirst when v(valid)=\$&vh rise=1 td=[format %.3fn $t_pd]
 let valid_interrupted = vfirst lt [format %.3fe-9 $t_rel]
@@ -406,7 +410,7 @@ let lost_bits = 0
     foreach s $slots {
         lassign $s t0 t1 k
         append text [read_code $j $t0 $t1]
-        append text "let lost_bits = lost_bits + abs(floor(code$j / 4 + 0.5) - $k)\n"
+        append text "let lost_bits = lost_bits + abs(floor(conv$j / 4 + 0.5) - $k)\n"
         incr j
     }
     append text "echo \"lost_bits = \$&lost_bits\"
