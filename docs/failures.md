@@ -56,6 +56,35 @@ d_cosim holds every output at 0 through the operating point, which would start t
 powered up and out of reset. RST_INT and PD_A leave the wrapper inverted and pass a kit inverter,
 and every controller flop resets to 0, so the operating point is the power-down state.
 
+## Power-down current over the limit (all blocks, ff_hot)
+The first whole-macro power-down run drew 212 nA from VDDA at ff_hot, against 200 nA. Long-channel
+NMOS devices have a threshold near 0.2 V, so with their gates at VSSA they still leak several nA
+per micron at 85 C, and the PMOS clamps that held the gate lines at VDDA fed them: the OTA's
+folding stack (36 nA), its cascode gate sink (17 nA), the IBO sink, the DUMP buffer's bias sink
+and the 8x leg (10 nA each). Short-channel switches now open those branches in power-down, and
+the MIRD clamp is gone. The run gave 173 nA afterwards.
+
+## Bias lines still moving at the zero frame (bias, ff_hot; open)
+The start-up assists drive about 20 uA into VBN and out of the PMOS line for the first 50 WAKE
+clocks. VBN overshoots and then relaxes through the reference diode alone, so at ff_hot it is
+still 22 mV above its final value when the zero frame starts (the PMOS line 50 mV, VCASU 40 mV).
+The codes hold (63 at k = 16) because the units and the 8x leg share VBN, but the zero frame is
+taken on moving currents, which DR2 forbids. A weaker assist halved the drift and did not remove
+it. The assist has to end near the final value (a replica, or a shorter and stronger pulse with
+a clamp), which is still to be done.
+
+## Code bits read as zero (benches)
+The first whole-macro runs printed codes with random low bits missing: the control block summed
+each code into a vector named code0, code1 and so on, which replaced the node voltages of the
+same names, so the next reads of those lines failed. The sums are now named conv0, conv1, and the
+bits are read as each line's largest value in a window while VALID is high.
+
+## Runs of the whole macro take 2 to 4 minutes per simulated microsecond
+About 1200 PSP transistors switch at 100 MHz, and each clock edge forces short time steps.
+A 0.7 us piece ran more than twice as long at reltol = 1e-4 as at the default, so the sign-off
+runs use gear integration at the default tolerance; the transfer codes at tt are exact with it. The transfer bench was
+cut to six conversions and the wake-up bench ends at 3.1 us.
+
 ## Bench traps met
 - vlnggen names its library after the first argument ending in ".v"; with .sv sources it wrote
   build/.so. The Makefile renames it.

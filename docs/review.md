@@ -6,4 +6,16 @@ runs of the first cut, named by bench and corner.
 
 | id | shown by | state now |
 |---|---|---|
-REVIEW_ROWS
+| DR1 | column bench (branch_charge row); transfer at k = 15, 16 | met on the schematic: -0.067 fC a branch at tt, -0.050 fC at ss_cold, against 0.16 fC |
+| DR2 | wakeup bench: each line's settling before the zero frame and its drift to the first conversion | open: the wakeup row is met, but VBN, the PMOS line and VCASU are still moving when the zero frame starts (VBN drifts 22 mV at ff_hot); the codes hold because units and the 8x leg move together |
+| DR3 | reset bench (reset_ron, reset_residue rows); controller bench for the 32-clock reset | R_on 0.71 kOhm at ss_cold and a 4-clock residue below 0.01 count; the timeout case waits for the controller bench |
+| DR4 | transfer; controller bench | the latch is cleared by RST and the first two DEINT samples are ignored; transfer codes are right at k = 16; the controller bench is not built yet |
+| DR5 | comparator bench (comparator_* rows) at 0.9 mV both ways | met at ss_cold, tt and ff_hot: 2.8 ns at ss_cold; the crossings are not run yet |
+| DR6 | controller bench | saturation at 0 is in the RTL; not checked by a bench yet |
+| DR7 | powerdown bench (PD entered in INT); controller bench | no VALID from the interrupted frame at ff_hot; the cases with the clock stopped wait for the controller bench |
+| DR8 | mismatch row, 50 samples | met on the schematic: sigma 0.51 count |
+| DR9 | noise bench with each source's share; estimator tests | met on the schematic: 0.083 count at tt and 85 C; the OTA gives most of it (0.063) |
+| DR10 | the test log's bench wall times and minutes per simulated microsecond | measured: about 2 to 4 min/us for the whole macro on one core; CI takes longer than the 30-minute aim (see README) |
+| R1 | controller bench with CONV low | RST is held in IDLE in the RTL; the controller bench is not built yet |
+| R2 | supply bench | the ripple starts after the zero frame and a clean conversion; 1 count shift at tt |
+| R3 | transfer (weights written while READY is high) | READY, CONV, VALID and A timing stated in the README and built in the RTL |
