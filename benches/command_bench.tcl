@@ -53,7 +53,8 @@ proc run_ngspice {dir deck {check_status 1}} {
 proc figure {text name where} {
     set found ""
     foreach line [split $text \n] {
-        if {[regexp "^\\s*[string map {( \\( ) \\)} $name]\\s*=\\s*(\\S+)" $line -> v]} {
+        # the number alone: ngspice's notes on stderr can land on the same line
+        if {[regexp "^\\s*[string map {( \\( ) \\)} $name]\\s*=\\s*(\[-+\]?\[0-9.\]+(?:\[eE\]\[-+\]?\[0-9\]+)?)" $line -> v]} {
             set found $v
         }
     }
