@@ -35,7 +35,31 @@ ASSIST─► │ DUMP buffer  │───IBO───────────�
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), simulated with ngspice by
+`signoff sim` on the benches that signoff/dewcim.toml names, one bench and corner at a time; the
+log of `make test` holds the same runs for every corner. Transfer codes at tt were read from the
+transfer bench's waveforms (raw counts 8, 72, 68, 40, 12, 40, 8 for the zero frame and the six
+conversions).
+
+| row (specification) | limit | figure | corners run | state |
+|---|---|---|---|---|
+| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 0 at tt (codes 64, 60, 32, 4, 32, 0) | tt | met at tt on the schematic; the extracted column is not drawn yet |
+| Memory pattern and complement | 0 errors | 0 at tt | tt | met at tt |
+| Mismatch, k = 16 gain error sigma | 1.0 count | 0.51 count (50 samples) | tt | met |
+| Supply, k = 8 shift under 40 mV ripple | 1 count | 1 (tt), 2 (ss_cold), 0 (ff_hot), 2 (sf), 1 (fs) | all five | missed at ss_cold and sf |
+| Noise at 85 C, from .noise | 0.1 count | 0.083 (tt), 0.081 (ss_cold), 0.094 (ff_hot), 0.079 (sf), 0.089 (fs) | all five | met |
+| Power-down current, ff_hot | 200 nA | 173 nA | ff_hot | met |
+| Power-down retention | 0 bits | 0 | ff_hot | met |
+| Wake-up to a valid k = 16 code | 3 us | 2.56 (tt), 2.51 (ss_cold), 2.59 (ff_hot), 2.56 (sf), 2.58 (fs) | all five | met |
+| Analog power, back-to-back full scale | 100 uW | 48.8 uW | tt | met |
+| Integrator PSRR at 1 MHz (stretch) | 40 dB | 29.6 dB (tt), 24.5 dB (ff_hot) | tt, ss_cold, ff_hot | missed (stretch, gates nothing) |
+| OTA phase margin in the reset loop | 60 deg | 65.5 (tt), 62.2 (ss_cold), 67.4 (ff_hot), 64.5 (sf), 66.4 (fs) | all five | met |
+| Reset switch R_on (DR3) | 5 kOhm | 0.71 kOhm at ss_cold | all five | met |
+| Branch charge per frame (DR1) | 0.16 fC | 0.13 fC at ff_hot, 0.05 to 0.07 fC elsewhere | all five | met |
+| Comparator at 0.25 count (DR5) | decides, 3 ns | decides both ways, 2.8 ns at ss_cold | all five | met |
+
+The model, the controller bench, the Icarus reset test and the stock flow are not built yet, so
+their rows fail and are listed in signoff/pending with everything else that is open.
 
 ## Use
 
