@@ -43,9 +43,9 @@ conversions).
 
 | row (specification) | limit | figure | corners run | state |
 |---|---|---|---|---|
-| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 0 at tt (codes 64, 60, 32, 4, 32, 0) | tt | met at tt on the schematic; the extracted column is not drawn yet |
-| Memory pattern and complement | 0 errors | 0 at tt | tt | met at tt |
-| Mismatch, k = 16 gain error sigma | 1.0 count | 0.51 count (50 samples) | tt | met |
+| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 0 (tt, codes 64, 60, 32, 4, 32, 0), 2 (ff_hot), 1 (sf), 1 (fs) | tt, ff_hot, sf, fs | met on the schematic; the extracted column is not drawn yet |
+| Memory pattern and complement | 0 errors | 0 | tt, ff_hot, sf, fs | met |
+| Mismatch, k = 16 gain error sigma | 1.0 count | 0.47 count (50 samples) | tt | met |
 | Supply, k = 8 shift under 40 mV ripple | 1 count | 1 (tt), 2 (ss_cold), 0 (ff_hot), 2 (sf), 1 (fs) | all five | missed at ss_cold and sf |
 | Noise at 85 C, from .noise | 0.1 count | 0.083 (tt), 0.081 (ss_cold), 0.094 (ff_hot), 0.079 (sf), 0.089 (fs) | all five | met |
 | Power-down current, ff_hot | 200 nA | 173 nA | ff_hot | met |
@@ -99,6 +99,11 @@ acts at once, with or without a clock: an interrupted frame raises no VALID.
 make demo    # one whole-macro conversion sequence at typical; prints its codes
 make test    # own tests, then `signoff run signoff/dewcim.toml`, then the pending list
 ```
+
+`make demo` takes about 15 to 30 minutes, because a run of the whole macro costs 2 to 4 minutes of
+one core per simulated microsecond; `make test` runs every bench at every corner and takes about
+an hour on 8 cores (the test log prints each run's wall time and minutes per simulated
+microsecond).
 
 `make` builds the controller's library (build/dewcim_ctrl_cosim.so) with `ngspice vlnggen`.
 The sign-off needs the `signoff` command, a tool this project uses and does not contain. Its

@@ -13,7 +13,7 @@ runs of the first cut, named by bench and corner.
 | DR5 | comparator bench (comparator_* rows) at 0.9 mV both ways | met at ss_cold, tt and ff_hot: 2.8 ns at ss_cold; the crossings are not run yet |
 | DR6 | controller bench | saturation at 0 is in the RTL; not checked by a bench yet |
 | DR7 | powerdown bench (PD entered in INT); controller bench | no VALID from the interrupted frame at ff_hot; the cases with the clock stopped wait for the controller bench |
-| DR8 | mismatch row, 50 samples | met on the schematic: sigma 0.51 count |
+| DR8 | mismatch row, 50 samples | met on the schematic: sigma 0.47 count |
 | DR9 | noise bench with each source's share; estimator tests | met on the schematic: 0.083 count at tt and 85 C; the OTA gives most of it (0.063) |
 | DR10 | the test log's bench wall times and minutes per simulated microsecond | measured: about 2 to 4 min/us for the whole macro on one core; CI takes longer than the 30-minute aim (see README) |
 | R1 | controller bench with CONV low | RST is held in IDLE in the RTL; the controller bench is not built yet |
