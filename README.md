@@ -43,8 +43,8 @@ conversions).
 
 | row (specification) | limit | figure | corners run | state |
 |---|---|---|---|---|
-| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 0 (tt, codes 64, 60, 32, 4, 32, 0), 2 (ff_hot), 1 (sf), 1 (fs) | tt, ff_hot, sf, fs | met on the schematic; the extracted column is not drawn yet |
-| Memory pattern and complement | 0 errors | 0 | tt, ff_hot, sf, fs | met |
+| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 0 (tt, codes 64, 60, 32, 4, 32, 0), 1 (ss_cold), 2 (ff_hot), 1 (sf), 1 (fs) | all five | met on the schematic; the extracted column is not drawn yet |
+| Memory pattern and complement | 0 errors | 0 | all five | met |
 | Mismatch, k = 16 gain error sigma | 1.0 count | 0.47 count (50 samples) | tt | met |
 | Supply, k = 8 shift under 40 mV ripple | 1 count | 1 (tt), 2 (ss_cold), 0 (ff_hot), 2 (sf), 1 (fs) | all five | missed at ss_cold and sf |
 | Noise at 85 C, from .noise | 0.1 count | 0.083 (tt), 0.081 (ss_cold), 0.094 (ff_hot), 0.079 (sf), 0.089 (fs) | all five | met |
