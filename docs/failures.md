@@ -83,7 +83,10 @@ bits are read as each line's largest value in a window while VALID is high.
 About 1200 PSP transistors switch at 100 MHz, and each clock edge forces short time steps.
 A 0.7 us piece ran more than twice as long at reltol = 1e-4 as at the default, so the sign-off
 runs use gear integration at the default tolerance; the transfer codes at tt are exact with it. The transfer bench was
-cut to six conversions and the wake-up bench ends at 3.1 us.
+cut to six conversions and the wake-up bench ends at 3.1 us. With eight runs at once the
+transfer bench at ss_cold passed its 30-minute limit in the first whole CI run, and the pattern
+row, which has no pending entry, failed for want of a figure; the whole-macro benches now have
+60 to 90 minutes.
 
 ## Bench traps met
 - vlnggen names its library after the first argument ending in ".v"; with .sv sources it wrote
