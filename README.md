@@ -101,8 +101,8 @@ make test    # own tests, then `signoff run signoff/dewcim.toml`, then the pendi
 ```
 
 `make demo` takes about 15 to 30 minutes, because a run of the whole macro costs 2 to 4 minutes of
-one core per simulated microsecond; `make test` runs every bench at every corner and takes about
-an hour on 8 cores (the test log prints each run's wall time and minutes per simulated
+one core per simulated microsecond; `make test` runs every bench at every corner and took 39 minutes
+on 8 cores (the test log prints each run's wall time and minutes per simulated
 microsecond).
 
 `make` builds the controller's library (build/dewcim_ctrl_cosim.so) with `ngspice vlnggen`.

@@ -15,7 +15,7 @@ runs of the first cut, named by bench and corner.
 | DR7 | powerdown bench (PD entered in INT); controller bench | no VALID from the interrupted frame at ff_hot; the cases with the clock stopped wait for the controller bench |
 | DR8 | mismatch row, 50 samples | met on the schematic: sigma 0.47 count |
 | DR9 | noise bench with each source's share; estimator tests | met on the schematic: 0.083 count at tt and 85 C; the OTA gives most of it (0.063) |
-| DR10 | the test log's bench wall times and minutes per simulated microsecond | measured: about 2 to 4 min/us for the whole macro on one core; CI takes longer than the 30-minute aim (see README) |
+| DR10 | the test log's bench wall times and minutes per simulated microsecond | measured: 3.3 to 4.6 min/us for the whole macro on one core; a whole CI run took 39 minutes on 8 cores, over the 30-minute aim |
 | R1 | controller bench with CONV low | RST is held in IDLE in the RTL; the controller bench is not built yet |
 | R2 | supply bench | the ripple starts after the zero frame and a clean conversion; 1 count shift at tt |
 | R3 | transfer (weights written while READY is high) | READY, CONV, VALID and A timing stated in the README and built in the RTL |
