@@ -5,7 +5,7 @@ XPDI1 PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XPDI2 PDB PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 
 * BIAS FROM IBO (1 uA sunk by dewcim_bias)
-* PMOS reference diode, 1 uA
+* PMOS reference diode, about 1.3 uA from the bias block
 XMPB IBO IBO VDDA VDDA sg13_lv_pmos w=4u l=2u
 * PMOS copies: NMOS sink diode and the two cascode gate stacks
 XMPB1 VBN2 IBO VDDA VDDA sg13_lv_pmos w=4u l=2u
@@ -20,14 +20,14 @@ XSWC VCP PDB VCPS VSSA sg13_lv_nmos w=1u l=0.13u
 XMPC VCP VCP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
 
 * INPUT PAIR AND TAIL
-* tail 6 uA, wide and short in sat for headroom at ss_cold
+* tail, wide for a small Vds,sat at ss_cold: 4.3 uA at tt in the macro's operating point
 XMT TAIL IBO VDDA VDDA sg13_lv_pmos w=24u l=2u
-* long L, weak inversion: gm about 90 uS each at 3 uA; SUM on the output side
+* long L, weak inversion, 2.1 uA each at tt; SUM on the output side
 XM1 F1 VCM TAIL VDDA sg13_lv_pmos w=20u l=1u
 XM2 F2 SUM TAIL VDDA sg13_lv_pmos w=20u l=1u
 
 * FOLDING SINKS AND CASCODES
-* 5 uA each: 3 from the pair, 2 for the cascode branch
+* 9.8 uA each at tt (wider than the diode, so more per width): 2.1 from the pair, 7.6 for the cascode branch
 XMN3 F1 VBN2 VSSA VSSA sg13_lv_nmos w=10u l=2u
 XMN4 F2 VBN2 VSSA VSSA sg13_lv_nmos w=10u l=2u
 XMN5 MIRD VCN F1 VSSA sg13_lv_nmos w=4u l=0.5u
@@ -49,6 +49,6 @@ XPC5 VCN PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 * FEEDBACK CAPACITOR AND RESET
 * 2.2 pF at 1.5 fF/um2; top plate on VOUT keeps SUM's parasitic small
 XCF VOUT SUM cap_cmim w=38.3u l=38.3u
-* L = 1 um for a low Vt at ss_cold; R_on about 2.5 kOhm there
+* L = 1 um for a low Vt at ss_cold; R_on 0.71 kOhm there (reset bench)
 XSW VOUT RST SUM VSSA sg13_lv_nmos w=8u l=1u
 .ends dewcim_integrator
