@@ -63,7 +63,7 @@ XMPD PX1 PG VDDA VDDA sg13_lv_pmos w=4u l=10u
 XMPDC PG VCASP PX1 VDDA sg13_lv_pmos w=4u l=1u
 XMPS PX2 PG VDDA VDDA sg13_lv_pmos w=4u l=10u
 XMPSC ID VCASP PX2 VDDA sg13_lv_pmos w=4u l=1u
-* cascode gate about 0.15 V below the mirror's gate line
+* cascode gate below the mirror's gate line (0.58 V against 0.64 V at tt)
 XMPCB VCASP VCASP VDDA VDDA sg13_lv_pmos w=0.3u l=12u
 XNCB VCASP VBN VSSA VSSA sg13_lv_nmos w=0.5u l=20u
 * copy feeds the unit cascode's diodes from VBN, not from PG, so no zero-current state exists
@@ -74,7 +74,7 @@ XMPR VCASU VCASP VDDA VDDA sg13_lv_pmos w=0.3u l=12u
 XDS1 SUM DEINT ID VSSA sg13_lv_nmos w=0.5u l=0.13u
 XDS2 DUMP DEINTB ID VSSA sg13_lv_nmos w=0.5u l=0.13u
 
-* OTA BIAS SINK, 1 uA
+* OTA BIAS SINK, 1.26 uA at tt (a wide device carries more per width than the narrow reference)
 XIBO IBOS VBN VSSA VSSA sg13_lv_nmos w=5u l=20u
 XSIB IBO PDB IBOS VSSA sg13_lv_nmos w=1u l=0.13u
 
