@@ -73,6 +73,13 @@ taken on moving currents, which DR2 forbids. A weaker assist halved the drift an
 it. The assist has to end near the final value (a replica, or a shorter and stronger pulse with
 a clamp), which is still to be done.
 
+## Supply ripple shifts the k = 8 code by 2 counts (whole macro, ss_cold and sf; open)
+The supply bench's 40 mV square ripple at the clock rate, started after the zero frame, moved the
+k = 8 code by 2 counts at ss_cold and sf (1 at tt and fs, 0 at ff_hot), against 1. The
+integrator's PSRR is only 30 dB at 1 MHz (25 dB at ff_hot), and at the clock rate the ripple
+reaches VOUT and the bias lines in step with each comparator decision, so it acts as an offset
+that the clean zero code does not hold. No fix is in yet; the row is on the pending list.
+
 ## Code bits read as zero (benches)
 The first whole-macro runs printed codes with random low bits missing: the control block summed
 each code into a vector named code0, code1 and so on, which replaced the node voltages of the
