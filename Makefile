@@ -5,11 +5,17 @@ SHELL := /bin/bash
 NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+KLAYOUT ?= klayout
+
 CTRL_SV := rtl/dewcim_ctrl_cosim.sv rtl/dewcim_ctrl.sv
 
-.PHONY: all test own-tests demo clean model ctrl-bench ctrl-reset flow
+.PHONY: all test own-tests demo crossings supply-sweep clean model ctrl-bench ctrl-reset flow layout plot
 
-all: build/dewcim_ctrl_cosim.so
+all: build/dewcim_ctrl_cosim.so layout
+
+layout: build/dewcim_column.gds
 
 # vlnggen names its library after the first argument ending in ".v", so for .sv sources it
 # writes build/.so; the rule renames it.
@@ -21,25 +27,64 @@ build/dewcim_ctrl_cosim.so: $(CTRL_SV)
 	@test -f build/.so || { cat build/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 	mv build/.so $@
 
+# The weight column, drawn by Magic from the kit's device generators
+build/dewcim_column.gds: scripts/draw_column.tcl
+	mkdir -p build
+	rm -rf build/mag $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $< > build/draw_column.log 2>&1 || { cat build/draw_column.log; exit 1; }
+	@test -s $@ || { cat build/draw_column.log; echo "Magic wrote no $@"; exit 1; }
+
+# doc/column_layout.png, committed; redrawn only on request
+plot: build/dewcim_column.gds
+	$(KLAYOUT) -zz -r scripts/plot_column.py
+
 own-tests:
 	tclsh tests/all.tcl
 
-# Own tests first (their last line is 'N passed, N failed'), then the sign-off, whole, then the
-# pending list. SIGNOFF FAIL or ERROR fails the target; OPEN and PASS do not.
+# Own tests first (their last line is 'N passed, N failed'), then the sign-off, whole, of each
+# configuration in signoff/, then the pending list and the simulation times. SIGNOFF FAIL or
+# ERROR fails the target; OPEN and PASS do not.
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 test: all
-	@set -o pipefail; status=0; \
+	@set -o pipefail; status=0; verdicts=""; \
 	tclsh tests/all.tcl 2>&1 | tee build/own-tests.log || status=1; \
-	$(SIGNOFF) run signoff/dewcim.toml 2>&1 | tee build/signoff-run.log; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  last=$$(grep -E '^SIGNOFF ' build/signoff-$$name.log | tail -1); \
+	  verdicts="$$verdicts\nsign-off $$name: $${last:-no verdict}"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	echo "--- bench wall times (s) and minutes per simulated microsecond"; \
-	tclsh scripts/bench_times.tcl build/signoff/dewcim || status=1; \
-	last=$$(grep -E '^SIGNOFF ' build/signoff-run.log | tail -1); \
-	echo "own tests: $$(tail -1 build/own-tests.log)"; echo "sign-off: $$last"; \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	echo "--- simulation runs: wall time (s) and minutes per simulated microsecond"; \
+	tclsh scripts/bench_times.tcl build/signoff || status=1; \
+	echo "own tests: $$(tail -1 build/own-tests.log)"; printf "$$verdicts\n" | sed '/^$$/d'; \
 	exit $$status
 
+# The supply ripple at each phase and rate of sweep/supply.toml, at every corner, worst corners
+# first; one worker a core of the CPU affinity (or WORKERS=N). Writes doc/supply-sweep.md.
+supply-sweep: all
+	tclsh scripts/supply_sweep.tcl $(WORKERS)
+
+# One whole-macro run at typical: wake-up, the zero frame and two conversions.
 demo: all
-	$(SIGNOFF) sim signoff/dewcim.toml transfer --corner tt --samples 0
+	$(SIGNOFF) sim extra/demo.toml demo --corner tt --samples 0
+
+# Each block's shortest bench at the corner crossings, once, outside CI; writes doc/crossings.md.
+CROSSING_CORNERS := ss_cold_hv ss_hot_lv ff_hot_lv ff_cold_hv ss_cold_bcs ff_hot_wcs sf_cold_lv fs_cold_lv
+CROSSING_BENCHES := memory column bias assist_stability dump_stability reset stability error_split comparator
+JOBS ?= $(shell nproc)
+
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim extra/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    -j $(JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	done; \
+	tclsh scripts/crossings_report.tcl extra/crossings.toml build/crossings "$(CROSSING_BENCHES)" \
+	  $(CROSSING_CORNERS) > doc/crossings.md
 
 # Parts not built yet: each fails, so its rows stay on the pending list.
 model ctrl-bench ctrl-reset flow:

@@ -59,16 +59,17 @@ xcol sumc dump vbn vcasu ae0 ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae
 xbias iref pd deint assist sum dump vbn vcasu vcm ibo vdda vssa dewcim_bias
 xint sum vcm vout rst pd ibo vdda vssa dewcim_integrator
 
-* ESTIMATED WIRE LOADS, as in the macro netlist (SUM's on the integrator's side of the ammeter)
-CW_SUM sum vssa 40f
-CW_DUMP dump vssa 30f
-CW_VBN vbn vssa 30f
-CW_VCASU vcasu vssa 20f
-CW_VCM vcm vssa 30f
-CW_VOUT vout vssa 15f
-CW_IBO ibo vssa 10f
-CW_RST rst vss 20f
-CW_AE0 ae0 vss 8f
+* ESTIMATED WIRE LOADS between blocks, as in the macro netlist; the column's own wiring is in
+* its extraction. SUM's is on the integrator's side of the ammeter.
+CW_SUM sum vssa 22f       $ estimate: 150 um from the column's edge to the OTA input
+CW_DUMP dump vssa 15f     $ estimate: 100 um from the column's edge to the buffer
+CW_VBN vbn vssa 15f       $ estimate: 100 um from the column's edge to the mirror
+CW_VCASU vcasu vssa 5f    $ estimate: 30 um from the column's edge to the bias
+CW_VCM vcm vssa 30f       $ estimate: 200 um to the OTA and the comparator
+CW_VOUT vout vssa 15f     $ estimate: 100 um to the comparator
+CW_IBO ibo vssa 10f       $ estimate: 60 um bias to OTA
+CW_RST rst vss 20f        $ estimate: 130 um to the reset switch and the comparator
+CW_AE0 ae0 vss 6f         $ estimate: 42 um from the row driver to the column's edge
 
 .csparam vlogic={vdig}
 

@@ -39,7 +39,7 @@ proc run_ngspice {dir deck {check_status 1}} {
     }
     set text [read_file [file join $dir $log]]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\b|simulation interrupted|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error\y|simulation interrupted|singular matrix|timestep too small} $line]} {
             fail "ngspice reports \"[string trim $line]\" in $dir/$log"
         }
     }
@@ -100,14 +100,15 @@ VASSIST assist 0 0
 set ::column {xcol sumc dump vbn vcasu ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae ped
 + wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl d we vdda vssa dewcim_column}
 set ::loads {
-* LOADS: wire estimates and the comparator's input
-CW_SUM sum vssa 40f
+* LOADS: estimates of the runs between blocks (the column's own wiring is in its extraction)
+* and the comparator's input
+CW_SUM sum vssa 22f
 CW_VOUT vout vssa 15f
-CW_VBN vbn vssa 30f
-CW_VCASU vcasu vssa 20f
+CW_VBN vbn vssa 15f
+CW_VCASU vcasu vssa 5f
 CW_VCM vcm vssa 30f
 CW_IBO ibo vssa 10f
-CCMP vout vssa 10f
+CCMP vout vssa 65f
 }
 
 
@@ -117,20 +118,40 @@ CCMP vout vssa 10f
 # Needs VRST, IDC (ideal, into SUM), RDC = 1 GOhm across Cf and VBR in series with the
 # column's SUM pin.
 set ::integrating_op {
+set numdgt=12
+* straight to gmin stepping: the bisection's trial points put VOUT on a rail, and a direct
+* Newton start there warned of a singular matrix at a unit's cascode node (ss_cold, 85 C)
+option noopiter
 * branch current with the loop closed by the reset switch; then again with IDC carrying it,
 * so that the switch carries none and SUM sits at VCM as it does while integrating
 op
 let idcn = i(vbr)
 alter idc dc = idcn
 op
-* integrating: IDC cancels the branches, less what puts VOUT at VCM + 0.1 V
+* integrating: IDC cancels the branches, less what puts VOUT at VCM + 0.1 V. A first guess
+* from the branch current alone leaves out whatever else flows into SUM (0.22 nA at tt and
+* 85 C, 0.1 mV a pA across RDC), which put VOUT 0.2 V low or on a rail; so IDC is bisected
+* within 50 nA of it, VOUT falling as IDC rises. Each op is a new plot, so the bracket is
+* carried in variables.
 let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / 1e9
+let idc_lo = idcn - 50e-9
+let idc_hi = idcn + 50e-9
+set idc_lo = "$&idc_lo"
+set idc_hi = "$&idc_hi"
 alter vrst dc = 0
-repeat 4
-  alter idc dc = idcn
+repeat 24
+  let idcn = ($idc_lo + $idc_hi) / 2
+  set idc_mid = "$&idcn"
+  alter idc dc = $idc_mid
   op
-  let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / 1e9
+  if v(vout) gt 0.1 + v(vcm)
+    set idc_lo = $idc_mid
+  else
+    set idc_hi = $idc_mid
+  end
 end
-alter idc dc = idcn
+let idcn = ($idc_lo + $idc_hi) / 2
+set idc_mid = "$&idcn"
+alter idc dc = $idc_mid
 op
 }

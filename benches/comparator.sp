@@ -1,88 +1,281 @@
-dewcim_comparator decision bench: 0.25-count overdrive both ways, kickback, clocked and power-down current
+dewcim_comparator decision bench: threshold, hysteresis and kick on the integrator's own output
 
-* The clock reaches CLKC as in the macro: a kit buffer into the kit clock gate sg13g2_lgcp_1.
-* INP is the integrator output (1 kOhm, 0.5 pF); INN is the filtered VCM line (1 kOhm, 2 pF).
-* Timing, 100 MHz: CLK rises at 5 ns + 10 ns k. Inputs and controls move 0.5 ns after a falling edge.
-*   0 -  40 ns  CLR high (4 clocks), INP = INN + 50 mV
-*  40 -  80 ns  INP = INN + 50 mV (4 decisions, above)
-*  80 - 130 ns  INP = INN - 0.9 mV (5 decisions: must trip, CMP = 1), t_decide on the first
-* 130 - 170 ns  CLR high (4 clocks), INP = INN + 50 mV
-* 170 - 200 ns  INP = INN + 50 mV (3 decisions, above)
-* 200 - 250 ns  INP = INN + 0.9 mV (5 decisions: must not trip, CMP = 0)
-* 250 - 270 ns  INP = INN - 50 mV (2 decisions, tripped)
-* 270 - 300 ns  INP = INN + 0.9 mV (3 decisions: must release, CMP = 0)
-* 300 ns        clock gate closed; 302 ns PD high; power-down current from 0.7 to 0.9 us
+* INP is the integrator's VOUT (bias block, column and integrator as in the macro, with its wire
+* loads) and INN the bias block's VCM line. After a 10-clock reset, VOUT is moved by steering
+* currents into SUM: one unit alone gives a slow ramp of about 0.45 mV (0.12 count) a clock
+* upward; seven units and the 8x leg together a net Iu, the same slope downward.
+*   clock   0 - 10    reset, CLR high
+*   clock  10 - 40    lift (1 unit): the reset leaves VOUT within a few mV of VCM, so the
+*                     ramp down starts about 13 mV higher
+*   clock  40 - 85    ramp down through VCM (7 units and the leg): threshold, hold, trip
+*   clock  85 - 93    static below VCM (nothing steered into SUM): kick of tripped decisions
+*   clock  93 - 133   ramp up through VCM (1 unit), no clear: release
+*   clock 133 - 141   static above VCM: kick of released decisions
+* CLK rises at 5 ns + 10 ns n; the controls change 0.5 ns after a rising edge, as from the
+* controller. The clock reaches CLKC through a kit buffer and the kit clock gate from clock 44
+* on, once the lift is done.
 
-.param vcm = {0.37*vdd}
-.param ta = 80.5n tb = 130.5n tc = 170.5n td = 200.5n te = 250.5n tf = 270.5n
-.param tr = 50p
+.param tr = 0.1n
 
+* SUPPLIES; the comparator's own VDDA source measures its current
 VDDA vdda 0 {vdd}
-VDD vdd_d 0 {vdig}
+VDDC vddc 0 {vdd}
+VDD vdd 0 {vdig}
+VSSA vssa 0 0
+VSS vss 0 0
 
-* clock: pulse source, kit buffer, kit clock gate (GATE high until 300 ns)
-VCLK clks 0 PULSE(0 {vdig} 5n 50p 50p 4.95n 10n)
-xbclk clk clks vdd_d 0 sg13g2_buf_1
-VGATE gates 0 PWL(0 {vdig} 300.5n {vdig} 300.55n 0)
-xbgate gate gates vdd_d 0 sg13g2_buf_1
-xcg clkc clk gate vdd_d 0 sg13g2_lgcp_1
+* IREF, 2 uA from a PMOS mirror on VDDA; its reference diode has a supply of its own
+IREFB irg 0 2u
+VREF vref 0 {vdd}
+XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
+XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
+VIREF iref_m iref 0
 
-* CLR and PD through kit buffers, as from the controller
-VCLR clrs 0 PWL(0 {vdig} 40.5n {vdig} 40.55n 0 {tb} 0 {tb+tr} {vdig} {tc} {vdig} {tc+tr} 0)
-xbclr clr clrs vdd_d 0 sg13g2_buf_1
-VPD pds 0 PWL(0 0 302n 0 302.05n {vdig})
-xbpd pd pds vdd_d 0 sg13g2_buf_1
+* CLOCK, kit buffer and clock gate: CLKC runs from clock 44 to clock 141
+Vs_clk s_clk 0 pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
+xb_clk clk s_clk vdd vss sg13g2_buf_1
+Vs_gate s_gate 0 pwl(0 0 435.5n 0 {435.5n+tr} {vdig} 1415.5n {vdig} {1415.5n+tr} 0)
+xb_gate gate s_gate vdd vss sg13g2_buf_1
+xcg clkc clk gate vdd vss sg13g2_lgcp_1
 
-* inputs
-VINN inns 0 {vcm}
-RINN inns inn 1k
-CINN inn 0 2p
-VINP inps 0 PWL(0 {vcm+50m}
-+ {ta} {vcm+50m} {ta+tr} {vcm-0.9m}
-+ {tb} {vcm-0.9m} {tb+tr} {vcm+50m}
-+ {td} {vcm+50m} {td+tr} {vcm+0.9m}
-+ {te} {vcm+0.9m} {te+tr} {vcm-50m}
-+ {tf} {vcm-50m} {tf+tr} {vcm+0.9m})
-RINP inps inp 1k
-CINP inp 0 0.5p
+* CONTROLS, kit buffers; RST (= CLR) through the kit's 4x buffer as in the macro
+Vs_low s_low 0 0
+Vs_rst s_rst 0 pwl(0 {vdig} 105.5n {vdig} {105.5n+tr} 0)
+xb_rst rst s_rst vdd vss sg13g2_buf_4
+Vs_pd s_pd 0 pwl(0 0 1418n 0 {1418n+tr} {vdig})
+xb_pd pd s_pd vdd vss sg13g2_buf_1
+xb_assist assist s_low vdd vss sg13g2_buf_1
+xb_ped ped s_low vdd vss sg13g2_buf_1
+Vs_deint s_deint 0 pwl(0 0 405.5n 0 {405.5n+tr} {vdig} 855.5n {vdig} {855.5n+tr} 0)
+xb_deint deint s_deint vdd vss sg13g2_buf_1
+* units 1 to 6 with the leg on the way down; unit 0 on the lift and both ramps
+Vs_down s_down 0 pwl(0 0 405.5n 0 {405.5n+tr} {vdig} 855.5n {vdig} {855.5n+tr} 0)
+Vs_up s_up 0 pwl(0 0 105.5n 0 {105.5n+tr} {vdig} 855.5n {vdig} {855.5n+tr} 0
++ 935.5n 0 {935.5n+tr} {vdig} 1335.5n {vdig} {1335.5n+tr} 0)
+xb_ae0 ae0 s_up vdd vss sg13g2_buf_1
+xb_ae1 ae1 s_down vdd vss sg13g2_buf_1
+xb_ae2 ae2 s_down vdd vss sg13g2_buf_1
+xb_ae3 ae3 s_down vdd vss sg13g2_buf_1
+xb_ae4 ae4 s_down vdd vss sg13g2_buf_1
+xb_ae5 ae5 s_down vdd vss sg13g2_buf_1
+xb_ae6 ae6 s_down vdd vss sg13g2_buf_1
+xb_ae ae s_low vdd vss sg13g2_buf_4
+* weights: cells 0 to 6 hold 1, the rest 0; the write drivers idle
+xb_wl wl s_low vdd vss sg13g2_buf_4
+xb_we we s_low vdd vss sg13g2_buf_1
+xb_d d s_low vdd vss sg13g2_buf_1
+.ic v(xcol.q0)={vdd} v(xcol.q1)={vdd} v(xcol.q2)={vdd} v(xcol.q3)={vdd} v(xcol.q4)={vdd}
++ v(xcol.q5)={vdd} v(xcol.q6)={vdd} v(xcol.q7)=0 v(xcol.q8)=0 v(xcol.q9)=0 v(xcol.q10)=0
++ v(xcol.q11)=0 v(xcol.q12)=0 v(xcol.q13)=0 v(xcol.q14)=0 v(xcol.q15)=0
 
-xdut inp inn clkc clr cmp pd vdda 0 dewcim_comparator
+* BLOCKS, as in the macro
+xcol sum dump vbn vcasu ae0 ae1 ae2 ae3 ae4 ae5 ae6 ae ae ae ae ae ae ae ae ae
++ ped wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl d we vdda vssa dewcim_column
+xbias iref pd deint assist sum dump vbn vcasu vcm ibo vdda vssa dewcim_bias
+xint sum vcm vout rst pd ibo vdda vssa dewcim_integrator
+xdut vout vcm clkc rst cmp pd ibo vddc vssa dewcim_comparator
 * CMP load: one kit cell input
-xload cmpl cmp vdd_d 0 sg13g2_buf_1
+xload cmpl cmp vdd vss sg13g2_buf_1
 
-.tran 20p 0.9u
-.options method=gear reltol=1e-4
+* ESTIMATED WIRE LOADS, as in the macro netlist
+CW_SUM sum vssa 22f
+CW_DUMP dump vssa 15f
+CW_VBN vbn vssa 15f
+CW_VCASU vcasu vssa 5f
+CW_VCM vcm vssa 30f
+CW_VOUT vout vssa 15f
+CW_IBO ibo vssa 10f
+CW_RST rst vss 20f
+CW_DEINT deint vss 15f
+CW_PED ped vss 14f
+CW_PDA pd vss 30f
+CW_CLKC clkc vss 10f
+CW_CMP cmp vss 10f
+
+.csparam vlogic={vdig}
 
 .control
 set num_threads=1
-save v(clkc) v(cmp) v(inn) v(inns) i(VDDA) v(vdd_d)
-run
-* thresholds and the INN disturbance from the run's own supplies and source
-let th = 0.5*v(vdd_d)[0]
-let kick = v(inn) - v(inns)
-* 0.25-count trip: CMP high from 3.5 ns after the first evaluation to the end of the segment
-meas tran cmp_lo_min min v(cmp) from=88.5n to=130n
-* hold: CMP low over the +0.9 mV segment; release: back low at +0.9 mV right after a trip
-meas tran cmp_hi_max max v(cmp) from=200.5n to=250n
-meas tran cmp_rel_max max v(cmp) from=278.5n to=300n
-meas tran t_dec trig v(clkc) val=$&th td=84n rise=1 targ v(cmp) val=$&th td=84n rise=1
-meas tran kick_max max kick from=40n to=300n
-meas tran kick_min min kick from=40n to=300n
-* clocked current over 20 periods (decisions both ways, a clear); power-down current after 0.4 us
-meas tran i_clk avg i(VDDA) from=40n to=240n
-meas tran i_pd avg i(VDDA) from=0.7u to=0.9u
-let trip_low = cmp_lo_min gt th
-let hold_high = cmp_hi_max lt th
-let release_high = cmp_rel_max lt th
-let t_decide_ns = t_dec*1e9
-let kick_mv = 1e3*max(abs(kick_max), abs(kick_min))
-let i_avg_ua = -1e6*i_clk
-let i_pd_na = -1e9*i_pd
+save v(clkc) v(cmp) v(vout) v(vcm) i(VDDC)
+tran 0.1n 1.6u
+let th = 0.5*vlogic
+let x = v(vout) - v(vcm)
+let vo = v(vout)
+
+* DECISIONS
+* The decision of clock n evaluates from its rising CLKC edge; x is read at that edge and CMP
+* 4.5 ns after it. Vectors are indexed by clock.
+let nfirst = 44
+let nlast = 141
+let td = vector(nlast + 1)
+let xd = vector(nlast + 1)
+let cd = vector(nlast + 1)
+let r = 1
+while r le nlast - nfirst + 1
+  meas tran tedge when v(clkc)=$&th rise=$&r
+  let n = nfirst + r - 1
+  let tread = tedge + 4.5e-9
+  meas tran xe find x at=$&tedge
+  meas tran ce find v(cmp) at=$&tread
+  let td[n] = tedge
+  let xd[n] = xe
+  let cd[n] = ce gt th
+  let r = r + 1
+end
+let xd_mv = xd * 1e3
+print td xd_mv cd > decisions.txt
+* the first CLKC edge must be clock 44's and the last clock 141's
+let t_first_ns = td[nfirst] * 1e9
+let t_last_ns = td[nlast] * 1e9
+if abs(t_first_ns - 445.2) gt 1
+  echo "error: first CLKC edge at $&t_first_ns ns, expected near 445 ns"
+  quit 1
+end
+if abs(t_last_ns - 1415.2) gt 1
+  echo "error: last CLKC edge at $&t_last_ns ns, expected near 1415 ns"
+  quit 1
+end
+
+* RAMP DOWN, clocks 44 to 85, after a clear: threshold, hold and trip
+* hold: no trip at 0.25 count above VCM; trip: tripped at every decision 0.25 count below
+let hold_high = 1
+let trip_low = 1
+let ntrip = -1
+let n = 44
+while n le 85
+  if xd[n] gt 0.9e-3
+    if cd[n] gt 0.5
+      let hold_high = 0
+    end
+  end
+  if xd[n] lt -0.9e-3
+    if cd[n] lt 0.5
+      let trip_low = 0
+    end
+  end
+  if ntrip lt 0
+    if cd[n] gt 0.5
+      let ntrip = n
+    end
+  end
+  let n = n + 1
+end
+let start_mv = xd[44] * 1e3
+let end_mv = xd[85] * 1e3
+if start_mv lt 2
+  echo "error: ramp down starts at $&start_mv mV, not above VCM"
+  quit 1
+end
+if end_mv gt -2
+  echo "error: ramp down ends at $&end_mv mV, not below VCM"
+  quit 1
+end
+if ntrip lt 45
+  echo "error: no trip on the ramp down, or a trip at its start"
+  quit 1
+end
+let m = ntrip - 1
+let thr_trip_mv = 0.5e3 * (xd[ntrip] + xd[m])
+let step_mv = 1e3 * (xd[m] - xd[ntrip])
+
+* RAMP UP, clocks 93 to 133, no clear: release
+let release_high = 1
+let nrel = -1
+let n = 93
+while n le 133
+  if xd[n] gt 0.9e-3
+    if cd[n] gt 0.5
+      let release_high = 0
+    end
+  end
+  if nrel lt 0
+    if cd[n] lt 0.5
+      let nrel = n
+    end
+  end
+  let n = n + 1
+end
+let upstart_mv = xd[93] * 1e3
+let upend_mv = xd[133] * 1e3
+if upstart_mv gt -2
+  echo "error: ramp up starts at $&upstart_mv mV, not below VCM"
+  quit 1
+end
+if upend_mv lt 2
+  echo "error: ramp up ends at $&upend_mv mV, not above VCM"
+  quit 1
+end
+if nrel lt 94
+  echo "error: no release on the ramp up, or a release at its start"
+  quit 1
+end
+let m = nrel - 1
+let thr_release_mv = 0.5e3 * (xd[nrel] + xd[m])
+let hysteresis_mv = thr_release_mv - thr_trip_mv
+let threshold_mv = 0.5 * (thr_trip_mv + thr_release_mv)
+let threshold_abs_mv = abs(threshold_mv)
+
+* KICK, clocks 88 to 92 (tripped) and 136 to 140 (released)
+* Largest move of VOUT, and of VOUT - VCM, within each decision's clock from its value at the
+* rising edge; nothing is steered into SUM there, so only the circuit moves them.
+let kick_vout_mv = 0
+let kick_x_mv = 0
+let n = 88
+while n le 140
+  if n eq 93
+    let n = 136
+  end
+  let t1 = td[n]
+  let t2 = td[n] + 9.9e-9
+  meas tran vo0 find vo at=$&t1
+  meas tran vomax max vo from=$&t1 to=$&t2
+  meas tran vomin min vo from=$&t1 to=$&t2
+  meas tran xmax max x from=$&t1 to=$&t2
+  meas tran xmin min x from=$&t1 to=$&t2
+  let kv = 1e3 * max(vomax - vo0, vo0 - vomin)
+  let kx = 1e3 * max(xmax - xd[n], xd[n] - xmin)
+  if kv gt kick_vout_mv
+    let kick_vout_mv = kv
+  end
+  if kx gt kick_x_mv
+    let kick_x_mv = kx
+  end
+  let n = n + 1
+end
+if cd[92] lt 0.5
+  echo "error: decisions below VCM not tripped"
+  quit 1
+end
+if cd[140] gt 0.5
+  echo "error: decisions above VCM tripped"
+  quit 1
+end
+let kick_mv = max(kick_vout_mv, kick_x_mv)
+
+* TIME AND CURRENT
+* decision time on the first trip: CLKC edge to CMP high
+let tt0 = td[ntrip] - 1e-9
+meas tran t_dec trig v(clkc) val=$&th td=$&tt0 rise=1 targ v(cmp) val=$&th td=$&tt0 rise=1
+let t_decide_ns = t_dec * 1e9
+meas tran i_clk avg i(VDDC) from=445n to=855n
+meas tran i_pd avg i(VDDC) from=1.5u to=1.6u
+let i_avg_ua = -1e6 * i_clk
+let i_pd_na = -1e9 * i_pd
+
+echo "start_mv = $&start_mv"
+echo "step_mv = $&step_mv"
+echo "thr_trip_mv = $&thr_trip_mv"
+echo "thr_release_mv = $&thr_release_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "threshold_mv = $&threshold_mv"
+echo "threshold_abs_mv = $&threshold_abs_mv"
+echo "kick_vout_mv = $&kick_vout_mv"
+echo "kick_x_mv = $&kick_x_mv"
+echo "kick_mv = $&kick_mv"
 echo "trip_low = $&trip_low"
 echo "hold_high = $&hold_high"
 echo "release_high = $&release_high"
 echo "t_decide_ns = $&t_decide_ns"
-echo "kick_mv = $&kick_mv"
 echo "i_avg_ua = $&i_avg_ua"
 echo "i_pd_na = $&i_pd_na"
 .endc

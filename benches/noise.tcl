@@ -104,6 +104,11 @@ proc noise_group {dev} {
     return other
 }
 
+# Sourced by the tests for its procs alone.
+if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
+
 # ---- environment
 set dir [env_var SIGNOFF_DIR]
 set header [env_var SIGNOFF_HEADER]

@@ -44,11 +44,12 @@ xint sum vcmi vout rst pd ibo vdda vssa dewcim_integrator
 * differential input: in series with the OTA's VCM input only
 VDM vcmi vcm dc 0 ac 0
 
-* LOADS: wire estimates and the comparator's input
-CW_SUM sum vssa 40f
+* LOADS: estimates of the runs between blocks (the column's own wiring is in its extraction)
+* and the comparator's input
+CW_SUM sum vssa 22f
 CW_VOUT vout vssa 15f
-CW_VBN vbn vssa 30f
-CW_VCASU vcasu vssa 20f
+CW_VBN vbn vssa 15f
+CW_VCASU vcasu vssa 5f
 CW_VCM vcm vssa 30f
 CW_IBO ibo vssa 10f
 CCMP vout vssa 10f

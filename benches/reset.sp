@@ -72,11 +72,12 @@ xcol sum dump vbn vcasu ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae
 xbias iref pd deint assist sum dump vbn vcasu vcm ibo vdda vssa dewcim_bias
 xint sum vcm vout rst pd ibo vdda vssa dewcim_integrator
 
-* ESTIMATED WIRE LOADS, as in the macro netlist (the comparator's inputs are not included)
-CW_SUM sum vssa 40f
-CW_DUMP dump vssa 30f
-CW_VBN vbn vssa 30f
-CW_VCASU vcasu vssa 20f
+* ESTIMATED WIRE LOADS between blocks, as in the macro netlist (the comparator's inputs are not
+* included); the column's own wiring is in its extraction
+CW_SUM sum vssa 22f
+CW_DUMP dump vssa 15f
+CW_VBN vbn vssa 15f
+CW_VCASU vcasu vssa 5f
 CW_VCM vcm vssa 30f
 CW_VOUT vout vssa 15f
 CW_IBO ibo vssa 10f

@@ -13,7 +13,7 @@
 #   T = (Tv Ti - 1) / (Tv + Ti + 2)    (Middlebrook; exact for a bilateral break)
 # T is positive at low frequency; pm = 180 + phase(T) at |T| = 1.
 #
-# Two loops, each with the column, bias and real loads (comparator input 10 fF and the
+# Two loops, each with the column, bias and real loads (comparator input 65 fF and the
 # macro's wire estimates SUM 40 fF, VOUT 15 fF):
 #   reset:        RST high, every AE and PED low (the branches steer to DUMP in reset).
 #                 Figures pm_deg, gbw_mhz (unity-gain frequency of T, the OTA's GBW in
@@ -64,25 +64,34 @@ proc loop_break_copy {netlist} {
     return [join $out \n]
 }
 
-set dir [env_var SIGNOFF_DIR]
-set header [env_var SIGNOFF_HEADER]
-set netlist [env_var SIGNOFF_NETLIST]
-foreach f [list $header $netlist \
-        [file join $root cells dewcim_bias.spice] [file join $root cells dewcim_column.spice]] {
-    if {![file isfile $f]} {
-        fail "missing file $f"
-    }
+# Control lines of the double injection at a loop break: VINJ in series from the return node
+# to the forward node (the amplifier's input), IINJ a shunt current into the return node. T by
+# Middlebrook, its unity-gain frequency and phase margin; writes loop.dat (dB and degrees).
+proc injection_analysis {forward return} {
+    return "* voltage injection
+ac dec 40 1 1e10
+let tv = -v($return) / v($forward)
+set vplot = \$curplot
+* current injection
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1 1e10
+let ti = (1 + i(vinj)) / (-i(vinj))
+let t = ({\$vplot}.tv * ti - 1) / ({\$vplot}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fu when tdb = 0
+meas ac ph_fu find tph at = fu
+let pm = 180 + ph_fu
+let fu_mhz = fu / 1e6
+let t0 = tdb\[0\]
+let ph0 = tph\[0\]
+echo \"pm = \$&pm\"
+echo \"fu_mhz = \$&fu_mhz\"
+echo \"t0_db = \$&t0\"
+echo \"ph0_deg = \$&ph0\"
+wrdata loop.dat tdb tph"
 }
-file mkdir $dir
-cd $dir
-write_file integrator_lb.spice "* dewcim_integrator with its loop opened at the OTA's input gate,\
-derived by stability.tcl\n[loop_break_copy $netlist]\n"
-
-set includes [join [list \
-    ".include $header" \
-    ".include [file join $dir integrator_lb.spice]" \
-    ".include [file join $root cells dewcim_bias.spice]" \
-    ".include [file join $root cells dewcim_column.spice]"] \n]
 
 # One deck: operating point, then T by voltage and by current injection.
 proc deck {name title controls op} {
@@ -111,33 +120,36 @@ let vout_op = v(vout)
 let sum_op = v(sum)
 echo \"vout_op_v = \$&vout_op\"
 echo \"sum_op_v = \$&sum_op\"
-* voltage injection
-ac dec 40 1 1e10
-let tv = -v(sum) / v(sumi)
-set vplot = \$curplot
-* current injection
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 1 1e10
-let ti = (1 + i(vinj)) / (-i(vinj))
-let t = ({\$vplot}.tv * ti - 1) / ({\$vplot}.tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac fu when tdb = 0
-meas ac ph_fu find tph at = fu
-let pm = 180 + ph_fu
-let fu_mhz = fu / 1e6
-let t0 = tdb\[0\]
-let ph0 = tph\[0\]
-echo \"pm = \$&pm\"
-echo \"fu_mhz = \$&fu_mhz\"
-echo \"t0_db = \$&t0\"
-echo \"ph0_deg = \$&ph0\"
-wrdata loop.dat tdb tph
+[injection_analysis sumi sum]
 .endc
 .end
 "
 }
+
+# Sourced by the tests for its procs alone.
+if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
+
+set dir [env_var SIGNOFF_DIR]
+set header [env_var SIGNOFF_HEADER]
+set netlist [env_var SIGNOFF_NETLIST]
+foreach f [list $header $netlist \
+        [file join $root cells dewcim_bias.spice] [file join $root cells dewcim_column.spice]] {
+    if {![file isfile $f]} {
+        fail "missing file $f"
+    }
+}
+file mkdir $dir
+cd $dir
+write_file integrator_lb.spice "* dewcim_integrator with its loop opened at the OTA's input gate,\
+derived by stability.tcl\n[loop_break_copy $netlist]\n"
+
+set includes [join [list \
+    ".include $header" \
+    ".include [file join $dir integrator_lb.spice]" \
+    ".include [file join $root cells dewcim_bias.spice]" \
+    ".include [file join $root cells dewcim_column.spice]"] \n]
 
 # reset loop
 deck reset "reset loop, RST high, branches to DUMP" {VRST rst 0 {vdig}

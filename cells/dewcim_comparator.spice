@@ -1,7 +1,8 @@
 * dewcim_comparator: PMOS-input StrongARM latch with an SR latch on its outputs.
 * CLKC high = evaluate, low = precharge. CMP = 1: INP below INN (tripped); CMP = 0: above.
 * CLR or PD high forces CMP = 0 at once; PD also holds the latch in precharge (no static current).
-.subckt dewcim_comparator INP INN CLKC CLR CMP PD VDDA VSSA
+* IBO is the integrator's PMOS bias gate, at VDDA in power-down.
+.subckt dewcim_comparator INP INN CLKC CLR CMP PD IBO VDDA VSSA
 
 * CONTROL LOGIC
 * PDB = not PD; minimum inverter, switches once per power-down
@@ -22,24 +23,41 @@ XRC4 RCB PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XRC5 RC RCB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XRC6 RC RCB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 
+* PREAMPLIFIER
+* Continuous time, open loop, gain about 1.4: the latch kicks only OA and OB, so INP and INN
+* see static gate capacitance alone (65 fF each).
+* short switch opens the tail in power-down
+XPS PS PD VDDA VDDA sg13_lv_pmos w=3u l=0.13u
+* tail, a copy of the integrator's bias diode: about 4.5 uA at tt
+XPT PT IBO PS VDDA sg13_lv_pmos w=16u l=2u
+* input pair: L = 1 um for a low Vt at VCM, weak inversion; 16 um2 for 0.8 mV pair sigma.
+* Bulk on PT: with the well at VDDA, the gate-to-well capacitance put VDDA's ripple on VOUT.
+XP1 PA INP PT PT sg13_lv_pmos w=16u l=1u
+XP2 PB INN PT PT sg13_lv_pmos w=16u l=1u
+* about 0.5 pF holds PT against the tail's capacitance to VDDA
+XPCT VSSA PT VSSA VSSA sg13_lv_nmos w=5u l=8u
+* cascodes, gate at VSSA, L = 0.5 um: the latch's kick on OA, OB (up to 0.2 V at ff_hot) stays
+* off the pair's drains and so off INP through Cgd
+XPC1 OA VSSA PA VDDA sg13_lv_pmos w=2u l=0.5u
+XPC2 OB VSSA PB VDDA sg13_lv_pmos w=2u l=0.5u
+* diode loads: OA, OB at 0.39 V at ss_cold (0.24 V at ff_hot) for the latch's PMOS inputs;
+* 9 um2 for their mismatch.
+* OA rises when INP falls, so OA drives the latch's INN side.
+XPL1 OA OA VSSA VSSA sg13_lv_nmos w=3u l=3u
+XPL2 OB OB VSSA VSSA sg13_lv_nmos w=3u l=3u
+
 * STRONGARM LATCH (PMOS input)
-* tail switch, current-limiting (W/L = 2): TAIL rises slowly, so the input channels
-* form gradually and kick less charge into INP and INN; strong enough for a 2.8 ns decision at ss_cold
-XMT TAIL CKB TS VDDA sg13_lv_pmos w=1.2u l=0.6u
+* tail switch, current-limiting (W/L = 4): strong enough for a decision within 3 ns at ss_cold
+XMT TAIL CKB TS VDDA sg13_lv_pmos w=2.4u l=0.6u
 * tail cut-off: DONE (OP or ON past its inverter's threshold) opens the tail, so TAIL, D and X stop
 * short of VDDA: saves the input channels' charge (about 2 uA) and the kick of the last 0.1 V
 XMT0 TS DONE VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-* kick compensation, 5.4 fF MIM from CKB to each input: CKB's fall takes back about the charge
-* that the forming input channels push into the gates. The kick is common to both inputs, but a
-* low-impedance INP and a filtered INN turn it into a difference; sized by the 0.25-count bench
-XK1 INP CKB cap_cmim w=1.9u l=1.9u
-XK2 INN CKB cap_cmim w=1.9u l=1.9u
-* input pair: L = 0.5 um for a Vt below the short-channel one (inputs at 0.4 V) with a quarter of
-* the L = 1 um transit charge; WL = 4 um2 for 1.56 mV pair sigma (A_VT 2.2 mV um, 4.7 mV 3-sigma)
-XM1 D1 INP TAIL VDDA sg13_lv_pmos w=8u l=0.5u
-XM2 D2 INN TAIL VDDA sg13_lv_pmos w=8u l=0.5u
+* input pair: L = 0.5 um for a Vt below the short-channel one; 2 um2, whose 2.2 mV pair sigma
+* the preamplifier's gain divides
+XM1 D1 OB TAIL VDDA sg13_lv_pmos w=4u l=0.5u
+XM2 D2 OA TAIL VDDA sg13_lv_pmos w=4u l=0.5u
 * cascodes, gate at VSSA: hold D1, D2 near |Vtp| while X integrates, so the X swing does not
-* reach the input gates through Cgd (a Miller kick of about 1 mV on the 1 kOhm sources)
+* reach OA and OB through Cgd
 XC1 X1 VSSA D1 VDDA sg13_lv_pmos w=1u l=0.13u
 XC2 X2 VSSA D2 VDDA sg13_lv_pmos w=1u l=0.13u
 * cross-coupled PMOS: regenerate once X rises past |Vtp|; L = 0.26 um halves their Vt mismatch;

@@ -18,13 +18,22 @@ XMNB3 VCPS VBN2 VSSA VSSA sg13_lv_nmos w=2u l=2u
 XSWC VCP PDB VCPS VSSA sg13_lv_nmos w=1u l=0.13u
 * weak PMOS diode puts VCP about 0.2 V below the mirror gate
 XMPC VCP VCP VDDA VDDA sg13_lv_pmos w=0.5u l=4u
+* about 0.5 pF to VDDA: VCP follows a supply step, else the output cascode's current moves VOUT
+XCVCP VDDA VCP VDDA VDDA sg13_lv_pmos w=5u l=8u
 
 * INPUT PAIR AND TAIL
 * tail, wide for a small Vds,sat at ss_cold: 4.3 uA at tt in the macro's operating point
 XMT TAIL IBO VDDA VDDA sg13_lv_pmos w=24u l=2u
-* long L, weak inversion, 2.1 uA each at tt; SUM on the output side
-XM1 F1 VCM TAIL VDDA sg13_lv_pmos w=20u l=1u
-XM2 F2 SUM TAIL VDDA sg13_lv_pmos w=20u l=1u
+* long L, weak inversion, 2.1 uA each at tt; SUM on the output side. Bulk on TAIL: with the
+* well at VDDA, the 20 um2 gate's capacitance to the well coupled VDDA's ripple into SUM, and
+* through Cf into VOUT (20 mV peak to peak for a 40 mV ripple at ss_cold).
+XM1 F1 VCM TAIL TAIL sg13_lv_pmos w=20u l=1u
+XM2 F2 SUM TAIL TAIL sg13_lv_pmos w=20u l=1u
+* about 0.25 pF holds TAIL against the tail's capacitance to VDDA. With 1 pF TAIL remembered
+* the length of the last reset, and a frame after a 4-clock reset differed from the zero frame
+* by 0.12 count at ff_hot (error-split bench); without it the supply shift was 2 counts at
+* ss_cold. At this size: 0.057 count and 1 count.
+XCT VSSA TAIL VSSA VSSA sg13_lv_nmos w=2.5u l=8u
 
 * FOLDING SINKS AND CASCODES
 * 9.8 uA each at tt (wider than the diode, so more per width): 2.1 from the pair, 7.6 for the cascode branch
@@ -51,4 +60,12 @@ XPC5 VCN PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCF VOUT SUM cap_cmim w=38.3u l=38.3u
 * L = 1 um for a low Vt at ss_cold; R_on 0.71 kOhm there (reset bench)
 XSW VOUT RST SUM VSSA sg13_lv_nmos w=8u l=1u
+* dummy on SUM, half the switch's area, turned on by RSTB as the switch turns off: it takes
+* back the half of the switch's channel charge that lands on SUM, and its own charge moves
+* with the gate swing and VCM as the switch's does
+XSWD SUM RSTB SUM VSSA sg13_lv_nmos w=4u l=1u
+* its driver lags RST, so the dummy's channel forms after the switch is open and all of its
+* charge comes from SUM, not through the switch from the OTA; L = 0.2 um: 0.7 nA in PD at ff_hot
+XRDP RSTB RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
+XRDN RSTB RST VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 .ends dewcim_integrator

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit, against the specification alone, by working concrete
 cases through it at the worst corner. A second reading of the plan followed later and added
 three cases (R1 to R3). Every case below failed the plan as it then stood; the fix is in the
-design, and the last column names what shows it. docs/review.md tracks each one's state.
+design, and the last column names what shows it. The review state (doc/review.md) gives where each one stands.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,115 @@ design, and the last column names what shows it. docs/review.md tracks each one'
      - READY = awake and idle; weights are written only while it is high; CONV, VALID and the
        hold time of A are stated in the README's timing table
      - transfer (writes wait for READY); controller bench (not built yet)
+   * - H1
+     - CI: a clean-clone run took about 40 minutes on 8 cores, about 300 core-minutes at 3.3 to
+       5.2 minutes per simulated microsecond of the whole macro, so a 2-core machine would pass
+       the 120-minute stop before the drawn column and the model were even in
+     - serious
+     - The benches feed their logic inputs through 1 kOhm with 100 ps edges instead of 37 kit
+       buffers; trapezoidal integration with steps up to 2 ns (the same transfer codes at tt,
+       ss_cold and ff_hot); conversions in back-to-back pairs; the CI log prints the runs'
+       core-minutes beside its wall time
+     - the CI log (each run's wall time, core-minutes); the README's 8-core and 2-core times
+   * - H3
+     - ff_hot: transfer error 2 against 2 (codes 62, 58, 31 at k = 16, 15, 8), a 3 % gain error:
+       the unit sources' drains at 0.13 V leave saturation, the 8x leg runs 2.3 % strong and the
+       PG assist leaks 0.6 % of Id
+     - serious
+     - Unit cascode gate from a cascode replica between rhigh resistors in 3:7 (drains at 0.20
+       to 0.35 V); PG assist and clamp with short switches in series
+     - error-split bench (unit_gain row); mismatch bench; transfer at ff_hot
+   * - H4
+     - Every frame: the reset release leaves 3 to 4.4 counts on Cf, which moves by a count
+       across the supply range, so the zero code no longer cancels it once the supply moves
+     - serious
+     - Half-size dummy switch on SUM, driven by an inverter of RST after the switch opens
+     - reset bench (sharp and slowed injection); error-split bench (zero_frame_drift and
+       zero_supply_drift rows)
+
+   * - H2
+     - ss_cold and sf: a 40 mV ripple at the clock rate moved the k = 8 code by 2 counts (28 to
+       34 with the phase and rate); the comparator decides once a clock on VOUT - VCM, and VDDA's
+       edges reached VOUT through the gate-to-well capacitance of the PMOS pairs on SUM and VOUT
+     - serious
+     - OTA pair's bulk on its tail, the preamplifier pair's on its own, about 1 and 0.5 pF on
+       those tails, VCP decoupled to VDDA: VOUT moves 0.9 mV peak to peak under the ripple
+       instead of 20 mV
+     - supply row; supply sweep (make supply-sweep, doc/supply-sweep.md) and its worst case in CI
+   * - H5
+     - Every decision: the StrongARM's input channels kicked VOUT by 37 to 39 mV, so conversions
+       ended with VOUT 9 to 19 mV above VCM, by an amount that follows VOUT's impedance, the
+       supply and the corner
+     - serious
+     - Continuous-time PMOS preamplifier, cascoded, on IBO, off in power-down; the bench drives
+       the comparator from the real integrator and VCM line
+     - comparator bench (comparator_kick, comparator_threshold and the DR5 rows)
+   * - DR2b
+     - Every corner but ss_cold: the start-up OTA that copies the reference onto VBN leaves its
+       offset there (+2.8 mV at tt, +16 mV at ff_hot) when ASSIST ends, and VBN's own time
+       constant (153 to 224 ns) cannot remove it in the 0.5 us before the zero frame, so PG and
+       IBO are outside their 0.2 % bands when the zero code is taken
+     - serious
+     - While ASSIST is high the reference drains sit on a node X of their own and the OTA
+       follows X onto VBN, so the loop settles where the reference carries IREF and the offset
+       only sets X - VBN; at ASSIST's fall a switch joins X to VBN. The loop is compensated by
+       36 kOhm and 1.37 pF on X, switched off with the OTA
+     - bias bench (bias_startup row); assist_stability bench (its phase-margin row)
+   * - V1
+     - Review of the merged changes, every corner: the comparator bench's ramps assumed the
+       15 mV that the old reset injection left on VOUT; with the dummy switch VOUT starts within
+       0.2 to 3.6 mV of VCM, the ramp up ends below VCM and six comparator rows get no figure
+     - serious
+     - A 30-clock lift by one unit before the ramp down (it now starts 11 to 18 mV above VCM)
+     - comparator bench, every corner
+   * - V2
+     - Review of the merged changes, ff_hot: the 1 pF capacitor on the OTA's tail, with the pair's
+       bulk on it, keeps a memory of the last reset's length, so frames after a 4-clock reset
+       differ from the zero frame by 0.121 count (zero_frame_drift, 0.1 allowed)
+     - serious
+     - The capacitor cut to about 0.25 pF: 0.057 count, and the supply shift stays at 1 count at
+       ss_cold and sf (without it, 2 counts at ss_cold)
+     - error-split bench (zero_frame_drift row); supply bench
+   * - V3
+     - Review of the merged changes, ff_hot, tt, sf, fs: the dummy switch's 0.4 nA into SUM moved
+       the noise bench's integrating operating point 0.4 V off, and the noise row got no figure
+     - serious
+     - The bench's operating point now bisects its DC current on VOUT itself
+     - noise bench, every corner
+   * - V4
+     - Review of the merged changes, ff_hot: the start kicks overshoot (VCASP 65 mV past its final
+       value), against the cell's comment
+     - minor
+     - No circuit change (the line is settled by 0.69 us); the comment now says so
+     - bias bench (bias_startup row)
+   * - W1
+     - Review of the start-up loop, ff at 85 C and 1.32 V with wcs passives (a crossing): the kick
+       on X is a third of VDDA, 0.44 V against a final VBN of 0.28 to 0.36 V, so VBN overshoots
+       and PG and IBO are still outside their bands at the zero frame (about 0.05 count)
+     - serious
+     - None yet: a kick that does not follow VDDA, resized with the loop's zero; listed in
+       signoff/pending
+     - crossings (doc/crossings.md), bias bench
+   * - W2
+     - Review of the start-up loop, ss at -40 C and 1.08 V with bcs passives, and ff at 85 C and
+       1.08 V (crossings): the loop's phase margin is 57.6 and 59.3 deg against 60
+     - moderate
+     - None yet: the loop's zero resized together with W1; listed in signoff/pending
+     - crossings (doc/crossings.md), assist_stability bench
+   * - W3
+     - Review of the start-up loop, ss_cold at 85 C: a trial operating point of the noise bench's
+       search warned of a singular matrix, so the noise row got no figure in CI
+     - serious
+     - The search's operating points go straight to gmin stepping; the warning is gone and the
+       row reads 0.082 count there
+     - noise bench, every corner
+   * - W4
+     - Review of the start-up loop, mismatch at tt: with all sixteen word lines high the
+       mismatch bench's operating point found every cell at 0 in one sample of ten, so the
+       mismatch row got no figure
+     - serious
+     - The weights are set by .ic with the word lines low, and each state is an operating point
+       followed by 5 ns; the error-split bench likewise (its operating point found the cells at 0
+       at ff, -40 C, 1.32 V)
+     - mismatch bench, 50 samples; error-split bench at the crossings
+

@@ -56,7 +56,7 @@ proc bench_times::report {records} {
                 $sim [expr {$wall / 60.0 / $sim}]]
         }
     }
-    lappend lines [format "total simulation wall time %.1f min over %d runs" [expr {$total / 60.0}] \
+    lappend lines [format "total simulation wall time %.1f core-minutes over %d runs" [expr {$total / 60.0}] \
         [llength $records]]
     return [join $lines \n]
 }

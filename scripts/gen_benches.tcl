@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
 # Types out the whole-macro benches (transfer, supply, wakeup, power, powerdown) from their event
-# sequences. Usage: tclsh scripts/gen_benches.tcl OUTDIR
+# sequences, and the supply sweep's decks and configuration.
+# Usage: tclsh scripts/gen_benches.tcl OUTDIR [SWEEPDIR]
 
-set out [lindex $argv 0]
-if {$out eq ""} { puts stderr "usage: gen_benches.tcl OUTDIR"; exit 2 }
+lassign $argv out sweep
+if {$out eq "" || [llength $argv] > 2} { puts stderr "usage: gen_benches.tcl OUTDIR ?SWEEPDIR?"; exit 2 }
 
 set tclk 10.0        ;# ns
-set tedge 0.1        ;# ns, bench source edges before the kit buffers
+set tedge 0.1        ;# ns, bench source edges
+set rsource 1k       ;# source resistance of every logic input but the clock
 set t_release 20.0   ;# ns, PD falls
 set t_first 5.0      ;# ns, first rising clock edge
 
@@ -74,6 +76,31 @@ proc convert {edge_index word clocks} {
     return [expr {$t + $clocks * $::tclk}]
 }
 
+# Two conversions back to back: CONV high across the edge that starts the first and held until
+# the second has begun, the second's activations set 4 clocks into the first one's DEINT (the
+# pedestal alone keeps DEINT longer). Each frame's end is expected after RST, INT and a raw count
+# of 4 k + 8 clocks. Returns {start end} of the pair's slot.
+proc convert_pair {edge_index word1 k1 word2 k2} {
+    set t [edge $edge_index]
+    set_word [expr {$t - 20.0}] $word1
+    set_at conv [expr {$t - 3.0}] 1
+    set end1 [expr {$t + (36 + 4 * $k1 + 8) * $::tclk}]
+    set_word [expr {$t + 40 * $::tclk}] $word2
+    set_at conv [expr {$end1 + 20 * $::tclk}] 0
+    set end2 [expr {$end1 + (37 + 4 * $k2 + 8) * $::tclk}]
+    return [list $t [expr {$end2 + 12 * $::tclk}]]
+}
+
+# Control lines that fail the run unless READY is high when weights are written at time t.
+proc ready_at {j t} {
+    return "meas tran rdy$j find v(ready) at=[format %.3fn $t]
+if rdy$j lt vh
+  echo \"error: weights written at [format %.1f $t] ns while READY is low\"
+  quit 1
+end
+"
+}
+
 # first rising edge at or after time t
 proc edge_after {t} {
     return [expr {int(ceil(($t - $::t_first) / $::tclk))}]
@@ -101,7 +128,7 @@ proc header {title} {
 "
 }
 
-# supplies; ripple: {} or {start_ns}
+# supplies; ripple: {} or {start_ns period_ns}
 proc supplies {ripple} {
     set text "
 * SUPPLIES
@@ -111,12 +138,16 @@ VDD0 vdd0 0 {vdig}
     if {$ripple eq ""} {
         append text "VRA vdda vdda0 0\nVRD vdd vdd0 0\n"
     } else {
-        set t0 [lindex $ripple 0]
-        # 40 mV peak to peak at the clock rate, 1 ns edges, centred on the supply from t0 on
-        append text [format "VRA vdda vra pulse(0 40m %.3fn 1n 1n 4n 10n)\n" $t0]
-        append text [format "VOA vra vdda0 pwl(0 0 %.3fn 0 %.3fn -20m)\n" $t0 [expr {$t0 + 1.0}]]
-        append text [format "VRD vdd vrd pulse(0 40m %.3fn 1n 1n 4n 10n)\n" $t0]
-        append text [format "VOD vrd vdd0 pwl(0 0 %.3fn 0 %.3fn -20m)\n" $t0 [expr {$t0 + 1.0}]]
+        lassign $ripple t0 period
+        set high [expr {$period / 2.0 - 1.0}]
+        # 40 mV peak to peak, 1 ns edges, centred on the supply from t0 on
+        foreach {name node offset} {VRA vdda VOA VRD vdd VOD} {
+            set mid [string map {vdda vra vdd vrd} $node]
+            append text [format "%s %s %s pulse(0 40m %.3fn 1n 1n %gn %gn)\n" \
+                $name $node $mid $t0 $high $period]
+            append text [format "%s %s %s0 pwl(0 0 %.3fn 0 %.3fn -20m)\n" \
+                $offset $mid $node $t0 [expr {$t0 + 1.0}]]
+        }
     }
     append text "VSSA vssa 0 0
 VSS vss 0 0
@@ -134,16 +165,18 @@ VIREF iref_m iref 0
 proc sources {} {
     global events
     set text "
-* CLOCK AND LOGIC INPUTS, through kit buffers
+* CLOCK, through a kit buffer as from a clock tree
 Vs_clk s_clk 0 pulse(0 {vdig} [format %.3fn $::t_first] 100p 100p 4.9n 10n)
 xb_clk clk s_clk vdd vss sg13g2_buf_1
+
+* LOGIC INPUTS, 100 ps edges through 1 kOhm
 "
     set names {rst_n pd conv d we}
     for {set i 0} {$i < 16} {incr i} { lappend names a$i }
     for {set i 0} {$i < 16} {incr i} { lappend names wl$i }
     foreach s $names {
         append text "Vs_$s s_$s 0 [pwl $events($s)]\n"
-        append text "xb_$s $s s_$s vdd vss sg13g2_buf_1\n"
+        append text "Rs_$s s_$s $s $::rsource\n"
     }
     append text "
 * MACRO
@@ -161,11 +194,14 @@ xl_ready l_ready ready vdd vss sg13g2_buf_1
 }
 
 # Control lines reading the code of conversion j: the VALID pulse that follows the slot's start
-# edge must come before the slot ends; CODE is read while VALID is high, 2 to 8 ns after it rose,
-# as each line's largest value in that window. The sums are named conv*: a vector named code0
-# would replace the node voltage of the same name.
-proc read_code {j t_start t_end} {
-    set text "meas tran tv$j when v(valid)=\$&vh rise=1 td=[format %.3fn $t_start]
+# edge (the second one for the second of a pair) must come before the slot ends; CODE is read
+# while VALID is high, 2 to 8 ns after it rose, as each line's largest value in that window. The
+# sums are named conv*: a vector named code0 would replace the node voltage of the same name. A
+# measure that finds no VALID keeps its old value, so tv is set past every slot first and a
+# missing VALID fails the run.
+proc read_code {j t_start t_end {rise 1}} {
+    set text "let tv$j = 1
+meas tran tv$j when v(valid)=\$&vh rise=$rise td=[format %.3fn $t_start]
 if tv$j gt [format %.3fe-9 $t_end]
   echo \"error: conversion $j gave no VALID within its slot\"
   quit 1
@@ -183,48 +219,61 @@ end
     return $text
 }
 
+# The whole macro's transient. Trapezoidal integration with steps up to 2 ns gave the same
+# transfer codes as gear with steps up to 0.5 ns at tt, ss_cold and ff_hot, in under half the time.
+proc transient {t_stop} {
+    return "option method=trap
+tran 0.5n [format %.1fn $t_stop] 0 2n"
+}
+
 proc control_head {tstop} {
     return "
 .csparam vh={vdig/2}
 .control
 set num_threads=1
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VREF)
-tran 0.5n [format %.1fn $tstop]
+[transient $tstop]
 "
 }
 
 # TRANSFER
-# k = 16 and 15 on all-ones weights, then a non-uniform pattern and its complement.
+# k = 16 and 15 on all-ones weights, then a non-uniform pattern and its complement, each pair of
+# conversions back to back. Each write starts once READY is up and the last pair has ended.
 proc transfer {} {
     reset_events
     set pattern 0x5A3C
     set complement [expr {~$pattern & 0xFFFF}]
     set plan [list \
-        [list 0xFFFF 0xFFFF] [list 0xFFFF 0x7FFF] \
-        [list $pattern 0xFFFF] [list $pattern 0x0005] \
-        [list $complement 0xFFFF] [list $complement 0x0004]]
-    set t 1750.0
-    set weights ""
+        [list 0xFFFF 0xFFFF 0x7FFF] \
+        [list $pattern 0xFFFF 0x0005] \
+        [list $complement 0xFFFF 0x0004]]
+    set t 1600.0
     set slots {}
+    set writes {}
     foreach step $plan {
-        lassign $step w a
-        if {$w ne $weights} {
-            set t [write_word $t $w]
-            set weights $w
-        }
-        set k [popcount [expr {$w & $a}]]
+        lassign $step w a1 a2
+        lappend writes $t
+        set t [write_word $t $w]
+        set k1 [popcount [expr {$w & $a1}]]
+        set k2 [popcount [expr {$w & $a2}]]
         set e [edge_after [expr {$t + 25.0}]]
-        set t_end [convert $e $a [expr {54 + 4 * $k}]]
-        lappend slots [list [edge $e] $t_end $k [expr {$w != 0xFFFF}]]
+        lassign [convert_pair $e $a1 $k1 $a2 $k2] t0 t_end
+        set in_pattern [expr {$w != 0xFFFF}]
+        lappend slots [list $t0 $t_end $k1 $in_pattern 1] [list $t0 $t_end $k2 $in_pattern 2]
         set t $t_end
     }
     set text [header "dewcim transfer: codes at k = 16, 15, 8, 1, 0 through written weights"]
     append text [supplies {}] [sources] [control_head [expr {$t + 10}]]
+    set j 0
+    foreach w $writes {
+        append text [ready_at $j $w]
+        incr j
+    }
     append text "let err_max = 0\nlet pattern_errors = 0\n"
     set j 0
     foreach s $slots {
-        lassign $s t0 t1 k in_pattern
-        append text [read_code $j $t0 $t1]
+        lassign $s t0 t1 k in_pattern rise
+        append text [read_code $j $t0 $t1 $rise]
         append text "let err$j = abs(conv$j - [expr {4 * $k}])
 echo \"code_$j = \$&conv$j\"
 if err$j gt err_max
@@ -244,7 +293,6 @@ echo \"pattern_errors = \$&pattern_errors\"
     return $text
 }
 
-
 # Weights set as the starting state of the 6T cells (after a power-down the cells hold them).
 proc weights_ic {word} {
     set text ".ic"
@@ -259,9 +307,11 @@ proc weights_ic {word} {
 # Settling of a bias line after release, judged where the zero code is taken: the last time
 # before the zero frame's INT that the line lies outside a band around its value then (the band
 # is its change for 0.2 % of its current), and its drift from there to the first conversion's INT.
+# The values are read at those instants: an average over the last nanosecond found no point
+# when a 2 ns step stepped over it, and voided the run.
 proc settle {name node tol_mv t_release t_zero t_first} {
-    return "meas tran vz_$name avg $node from=[format %.3fn [expr {$t_zero - 1.0}]] to=[format %.3fn $t_zero]
-meas tran vc_$name avg $node from=[format %.3fn [expr {$t_first - 1.0}]] to=[format %.3fn $t_first]
+    return "meas tran vz_$name find $node at=[format %.3fn $t_zero]
+meas tran vc_$name find $node at=[format %.3fn $t_first]
 let out_$name = time * (time lt [format %.3fe-9 $t_zero]) * (abs($node - vz_$name) gt [expr {$tol_mv * 1e-3}])
 let ts_$name = (vecmax(out_$name) - [format %.3fe-9 $t_release]) * 1e6
 let dv_$name = (vc_$name - vz_$name) * 1e3
@@ -283,7 +333,7 @@ proc full_scale_from_pd {title saves t_stop} {
 .control
 set num_threads=1
 save $saves
-tran 0.5n [format %.1fn $t_stop]
+[transient $t_stop]
 "
     return $text
 }
@@ -346,27 +396,78 @@ echo \"p_analog_uw = \$&p_analog_uw\"
 
 # SUPPLY
 # Clean zero frame and a clean k = 8 conversion, then the ripple starts on VDDA and VDD and a
-# second k = 8 conversion follows: the figure is the code shift.
-proc supply {} {
+# second k = 8 conversion follows: the figure is the code shift. The ripple's rising edge comes
+# phase ns after a rising clock edge. With through_zero the ripple runs from the wake-up on, so
+# the zero frame and both conversions are rippled; such a deck has no clean code of its own.
+proc supply {{period 10.0} {phase 0.0} {through_zero 0} {title ""}} {
     reset_events
-    set pattern 0x5A3C
     set t 1650.0
     set e [edge_after $t]
     set t_end [convert $e 0xFFFF 100]
-    set t_ripple [expr {$t_end + 20.0}]
-    set e2 [edge_after [expr {$t_ripple + 40.0}]]
+    if {$through_zero} {
+        set t_ripple [expr {[edge [edge_after $::t_release]] + $phase}]
+    } else {
+        set t_ripple [expr {$t_end + 20.0 + $phase}]
+    }
+    set e2 [edge_after [expr {$t_end + 60.0}]]
     set t_end2 [convert $e2 0xFFFF 100]
-    set text [header "dewcim supply: k = 8 code shift under a 40 mV clock-rate ripple after the zero frame"]
-    append text [supplies [list $t_ripple]] [sources] [weights_ic $pattern]
+    if {$title eq ""} {
+        set title "dewcim supply: k = 8 code shift under a 40 mV clock-rate ripple after the zero frame"
+    }
+    set text [header $title]
+    append text [supplies [list $t_ripple $period]] [sources] [weights_ic 0x5A3C]
     append text [control_head [expr {$t_end2 + 10}]]
     append text [read_code 0 [edge $e] $t_end] [read_code 1 [edge $e2] $t_end2]
-    append text "echo \"code_clean = \$&conv0\"
+    if {$through_zero} {
+        append text "echo \"code_ripple_first = \$&conv0\"
+echo \"code_ripple = \$&conv1\"
+.endc
+.end
+"
+    } else {
+        append text "echo \"code_clean = \$&conv0\"
 echo \"code_ripple = \$&conv1\"
 let shift = abs(conv1 - conv0)
 echo \"shift = \$&shift\"
 .endc
 .end
 "
+    }
+    return $text
+}
+
+# SUPPLY SWEEP
+# case, ripple period (ns), phase after the rising clock edge (ns), ripple through the zero frame
+set sweep_cases {
+    clock_0    10.0 0.0 0
+    clock_25   10.0 2.5 0
+    clock_50   10.0 5.0 0
+    clock_75   10.0 7.5 0
+    half_0     20.0 0.0 0
+    half_50    20.0 5.0 0
+    zero_frame 10.0 0.0 1
+}
+
+proc sweep_title {period phase through_zero} {
+    set rate [expr {$period == 10.0 ? "the clock rate" : "half the clock rate"}]
+    set where [expr {$through_zero ? "from wake-up, through the zero frame" : "after the zero frame"}]
+    return [format "dewcim supply sweep: 40 mV ripple at %s, %g ns after the clock, %s" \
+        $rate $phase $where]
+}
+
+proc sweep_config {} {
+    set text "# Generated by scripts/gen_benches.tcl; edit the script, not this file.
+# The supply sweep of `make supply-sweep`, one bench per ripple case.
+include = \"signoff/dewcim.toml\"
+"
+    foreach {name period phase through_zero} $::sweep_cases {
+        append text "
+\[\[bench\]\]
+name = \"supply_$name\"
+deck = \"sweep/supply_$name.sp\"
+minutes = 90
+"
+    }
     return $text
 }
 
@@ -377,7 +478,8 @@ echo \"shift = \$&shift\"
 proc powerdown {} {
     reset_events
     set pattern 0x5A3C
-    set t [write_word 1750.0 $pattern]
+    set t_write 1600.0
+    set t [write_word $t_write $pattern]
     set e [edge_after [expr {$t + 25.0}]]
     convert $e 0xFFFF 40
     set t_pd [expr {[edge $e] + 200.0}]
@@ -386,17 +488,13 @@ proc powerdown {} {
     set t_meas1 [expr {$t_pd + 700.0}]
     set t_rel [expr {$t_pd + 720.0}]
     set_at pd $t_rel 0
-    set t [expr {$t_rel + 1750.0}]
-    set slots {}
-    foreach mask {0x00FF 0xFF00} {
-        set e [edge_after $t]
-        set k [popcount [expr {$pattern & $mask}]]
-        set t_end [convert $e $mask [expr {60 + 4 * $k}]]
-        lappend slots [list [edge $e] $t_end $k]
-        set t $t_end
-    }
+    set e [edge_after [expr {$t_rel + 1600.0}]]
+    set k1 [popcount [expr {$pattern & 0x00FF}]]
+    set k2 [popcount [expr {$pattern & 0xFF00}]]
+    lassign [convert_pair $e 0x00FF $k1 0xFF00 $k2] t0 t
+    set slots [list [list $t0 $t $k1 1] [list $t0 $t $k2 2]]
     set text [header "dewcim powerdown: VDDA current in power-down entered mid-frame, weights read back"]
-    append text [supplies {}] [sources] [control_head [expr {$t + 10}]]
+    append text [supplies {}] [sources] [control_head [expr {$t + 10}]] [ready_at 0 $t_write]
     append text "meas tran ipd avg i(VDDA0) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
 meas tran idiode avg i(VREF) from=[format %.3fn $t_meas0] to=[format %.3fn $t_meas1]
 let i_vdda_na = (-ipd - idiode) * 1e9
@@ -408,8 +506,8 @@ let lost_bits = 0
 "
     set j 0
     foreach s $slots {
-        lassign $s t0 t1 k
-        append text [read_code $j $t0 $t1]
+        lassign $s t0 t1 k rise
+        append text [read_code $j $t0 $t1 $rise]
         append text "let lost_bits = lost_bits + abs(floor(conv$j / 4 + 0.5) - $k)\n"
         incr j
     }
@@ -420,8 +518,165 @@ let lost_bits = 0
     return $text
 }
 
-foreach bench {transfer wakeup power supply powerdown} {
+# DEMO
+# Wake-up from power-down, the zero frame, then conversions at k = 16 and k = 8 on weights set
+# in the cells: the codes and the time of each VALID.
+proc demo {} {
+    reset_events
+    set t 1650.0
+    set slots {}
+    foreach {word k} {0xFFFF 16 0x00FF 8} {
+        set e [edge_after $t]
+        set t_end [convert $e $word [expr {56 + 4 * $k}]]
+        lappend slots [list [edge $e] $t_end $k]
+        set t $t_end
+    }
+    set text [header "dewcim demo: wake-up, the zero frame and two conversions at typical"]
+    append text [supplies {}] [sources] [weights_ic 0xFFFF] [control_head [expr {$t + 10}]]
+    append text "meas tran t_ready when v(ready)=\$&vh rise=1
+let t_ready_us = t_ready * 1e6
+echo \"t_ready_us = \$&t_ready_us\"
+"
+    set j 0
+    foreach s $slots {
+        lassign $s t0 t1 k
+        append text [read_code $j $t0 $t1]
+        append text "let t_valid${j}_us = tv$j * 1e6
+echo \"k_$j = $k\"
+echo \"code_$j = \$&conv$j\"
+echo \"t_valid${j}_us = \$&t_valid${j}_us\"
+"
+        incr j
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# MEMORY
+# The column alone: a pattern written through its write drivers and read back row by row, each
+# row's activation high for 20 ns and the current that the column draws from SUM averaged from
+# 11 to 19 ns into its window. A row reads 1 above half the pedestal branch's current, read the
+# same way first. Then the complement. The bench stands in for the bias block (VBN and VCASU from
+# diodes of the bias block's geometry at the unit current) and for the integrator and the DUMP
+# buffer, which hold SUM and DUMP at VCM (sources through 1 kOhm).
+proc memory {} {
+    global events
+    reset_events
+    set pattern 0x5A3C
+    set complement [expr {~$pattern & 0xFFFF}]
+    set_at ped 0 0
+    set_at ped 20.0 1
+    set_at ped 40.0 0
+    set windows [list [list ped 20.0 -1]]
+    set t 50.0
+    foreach word [list $pattern $complement] {
+        set t [write_word $t $word]
+        set i 0
+        foreach b [bits $word] {
+            set_at a$i [expr {$t + 1.0}] 1
+            set_at a$i [expr {$t + 20.0}] 0
+            lappend windows [list a$i $t $b]
+            set t [expr {$t + 20.0}]
+            incr i
+        }
+        set t [expr {$t + 10.0}]
+    }
+    set text "* dewcim memory: a weight pattern and its complement written and read back row by row
+* Generated by scripts/gen_benches.tcl; edit the script, not this file.
+
+* SUPPLIES
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+
+* BIAS, two unit currents from a PMOS mirror on VDDA into the bias block's diodes
+IREFB irg 0 100n
+VREF vdda vref 0
+XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
+XIR1 vbn irg vdda vdda sg13_lv_pmos w=2u l=4u
+XIR2 vcasu irg vdda vdda sg13_lv_pmos w=2u l=4u
+XDN vbn vbn vssa vssa sg13_lv_nmos w=0.5u l=20u
+XREP1 vcasu vcasu vrep vssa sg13_lv_nmos w=0.5u l=1u
+XREP2 vrep vrep vssa vssa sg13_lv_nmos w=1u l=1u
+
+* SUM AND DUMP at VCM; VSUM reads the current that the column draws from SUM
+VSUM sum_s 0 {0.37*vdd}
+RSUM sum_s sum 1k
+VDUMP dump_s 0 {0.37*vdd}
+RDUMP dump_s dump 1k
+
+* LOGIC INPUTS, 100 ps edges through 1 kOhm
+"
+    set names {d we ped}
+    for {set i 0} {$i < 16} {incr i} { lappend names a$i }
+    for {set i 0} {$i < 16} {incr i} { lappend names wl$i }
+    foreach s $names {
+        append text "Vs_$s s_$s 0 [pwl $events($s)]\nRs_$s s_$s $s $::rsource\n"
+    }
+    append text "
+* COLUMN
+xcol sum dump vbn vcasu a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15
++ ped wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 d we vdda vssa dewcim_column
+
+* ESTIMATED WIRE LOADS from the column's edge, as in the macro netlist
+CW_SUM sum vssa 22f
+CW_DUMP dump vssa 15f
+CW_VBN vbn vssa 15f
+CW_VCASU vcasu vssa 5f
+
+.control
+set num_threads=1
+save vsum#branch
+tran 0.5n [format %.1fn [expr {$t + 5.0}]]
+"
+    set j 0
+    foreach w $windows {
+        lassign $w line t0 b
+        append text [format "meas tran i%d avg vsum#branch from=%.3fn to=%.3fn\n" $j \
+            [expr {$t0 + 11.0}] [expr {$t0 + 19.0}]]
+        incr j
+    }
+    append text "let iu_na = i0 * 1e9
+echo \"iu_na = \$&iu_na\"
+let bit_errors = 0
+let one_min = 1e3
+let zero_max = -1e3
+"
+    set j 0
+    foreach w $windows {
+        lassign $w line t0 b
+        if {$b >= 0} {
+            append text "let r$j = i$j / i0\n"
+            if {$b} {
+                append text "if r$j lt 0.5\n  let bit_errors = bit_errors + 1\nend\nif r$j lt one_min\n  let one_min = r$j\nend\n"
+            } else {
+                append text "if r$j gt 0.5\n  let bit_errors = bit_errors + 1\nend\nif r$j gt zero_max\n  let zero_max = r$j\nend\n"
+            }
+        }
+        incr j
+    }
+    append text "echo \"one_min_iu = \$&one_min\"
+echo \"zero_max_iu = \$&zero_max\"
+echo \"bit_errors = \$&bit_errors\"
+.endc
+.end
+"
+    return $text
+}
+
+foreach bench {transfer wakeup power supply powerdown memory demo} {
     set f [open [file join $out $bench.sp] w]
     puts -nonewline $f [$bench]
+    close $f
+}
+if {$sweep ne ""} {
+    file mkdir $sweep
+    foreach {name period phase through_zero} $sweep_cases {
+        set f [open [file join $sweep supply_$name.sp] w]
+        puts -nonewline $f [supply $period $phase $through_zero \
+            [sweep_title $period $phase $through_zero]]
+        close $f
+    }
+    set f [open [file join $sweep supply.toml] w]
+    puts -nonewline $f [sweep_config]
     close $f
 }

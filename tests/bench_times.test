@@ -29,7 +29,7 @@ test min-per-us {1200 s over 4 us is 5 min/us; a deck without tran gives wall on
     make_run [file join $dir spec transfer tt] "* t\ntran 0.5n 4000n" 1200
     make_run [file join $dir spec noise tt] "* n\nnoise v(out) i1 dec 10 1 1e9" 30
     bench_times::report [bench_times::collect $dir]
-} -match regexp -result {noise\s+tt\s+30 s\ntransfer\s+tt\s+1200 s\s+4.00 us\s+5.00 min/us\ntotal simulation wall time 20.5 min over 2 runs}
+} -match regexp -result {noise\s+tt\s+30 s\ntransfer\s+tt\s+1200 s\s+4.00 us\s+5.00 min/us\ntotal simulation wall time 20.5 core-minutes over 2 runs}
 
 test no-runs-fails {an empty folder is an error, not an empty report} -body {
     bench_times::collect [makeDirectory empty]

@@ -23,12 +23,38 @@ test column-has-sixteen-cells {sixteen unit sources plus the pedestal's} -body {
 } -result 16
 
 # WHOLE-MACRO BENCHES
-foreach bench {transfer wakeup power supply powerdown} {
+foreach bench {transfer wakeup power supply powerdown memory demo} {
     test bench-$bench-matches "the committed $bench bench is the generator's output" -body {
         exec tclsh [file join $root scripts gen_benches.tcl] $tmp
         expr {[slurp [file join $tmp $bench.sp]] eq [slurp [file join $root benches $bench.sp]]}
     } -result 1
 }
+
+test sweep-matches "the committed supply sweep is the generator's output" -body {
+    exec tclsh [file join $root scripts gen_benches.tcl] $tmp [file join $tmp sweep]
+    set same 1
+    foreach path [glob -directory [file join $root sweep] *] {
+        set name [file tail $path]
+        if {[slurp $path] ne [slurp [file join $tmp sweep $name]]} { set same 0 }
+    }
+    list $same [llength [glob -directory [file join $tmp sweep] *]] \
+        [llength [glob -directory [file join $root sweep] *]]
+} -result {1 8 8}
+
+test sweep-phases {the clock-rate cases start their ripple 0, 2.5, 5 and 7.5 ns after an edge} -body {
+    set starts {}
+    foreach name {clock_0 clock_25 clock_50 clock_75 half_50} {
+        set text [slurp [file join $root sweep supply_$name.sp]]
+        regexp {VRA vdda vra pulse\(0 40m ([0-9.]+)n 1n 1n ([0-9.]+)n ([0-9.]+)n\)} $text -> t0 high period
+        lappend starts [format %.1f [expr {fmod($t0 - 5.0, 10.0)}]] $period
+    }
+    set starts
+} -result {0.0 10 2.5 10 5.0 10 7.5 10 5.0 20}
+
+test supply-valid-fails {a conversion without VALID ends the supply run with an error} -body {
+    set text [slurp [file join $root benches supply.sp]]
+    list [regexp {let tv1 = 1\nmeas tran tv1 when} $text] [regexp {if tv1 gt [0-9.e-]+\n  echo "error: conversion 1 gave no VALID within its slot"\n  quit 1} $text]
+} -result {1 1}
 
 test generator-needs-folder {gen_benches.tcl without a folder fails} -body {
     catch {exec tclsh [file join $root scripts gen_benches.tcl]}

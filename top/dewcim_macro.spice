@@ -38,38 +38,39 @@ xcol SUM DUMP VBN VCASU AE0 AE1 AE2 AE3 AE4 AE5 AE6 AE7 AE8 AE9 AE10 AE11 AE12 A
 + dewcim_column
 xbias IREF PD_A DEINT ASSIST SUM DUMP VBN VCASU VCM IBO VDDA VSSA dewcim_bias
 xint SUM VCM VOUT RST PD_A IBO VDDA VSSA dewcim_integrator
-xcmp VOUT VCM CLKC RST CMP PD_A VDDA VSSA dewcim_comparator
+xcmp VOUT VCM CLKC RST CMP PD_A IBO VDDA VSSA dewcim_comparator
 
 * ESTIMATED WIRE LOADS
-* Estimates, not extraction: Metal2 at about 0.15 fF/um with fringe, lengths from a column of
-* 16 cells at about 6 um pitch (100 um) plus the run to the blocks beside it.
-CW_SUM SUM VSSA 40f       $ estimate: 250 um along the column to the OTA input
-CW_DUMP DUMP VSSA 30f     $ estimate: 200 um along the column to the buffer
-CW_VBN VBN VSSA 30f       $ estimate: 200 um, column and leg
-CW_VCASU VCASU VSSA 20f   $ estimate: 130 um along the column
+* Estimates of the runs between blocks, not extraction: Metal2 at about 0.15 fF/um with fringe.
+* The column is drawn, and its own wiring comes with its extraction, so its runs start at its
+* edge.
+CW_SUM SUM VSSA 22f       $ estimate: 150 um from the column's edge to the OTA input
+CW_DUMP DUMP VSSA 15f     $ estimate: 100 um from the column's edge to the buffer
+CW_VBN VBN VSSA 15f       $ estimate: 100 um from the column's edge to the mirror
+CW_VCASU VCASU VSSA 5f    $ estimate: 30 um from the column's edge to the bias
 CW_VCM VCM VSSA 30f       $ estimate: 200 um to the OTA and the comparator
 CW_VOUT VOUT VSSA 15f     $ estimate: 100 um to the comparator
 CW_IBO IBO VSSA 10f       $ estimate: 60 um bias to OTA
 CW_RST RST VSS 20f        $ estimate: 130 um to the reset switch and the comparator
 CW_DEINT DEINT VSS 15f    $ estimate: 100 um to the steering pair
-CW_PED INT_PED VSS 15f    $ estimate: 100 um to the pedestal branch
+CW_PED INT_PED VSS 14f    $ estimate: 95 um from the controller to the column's edge
 CW_PDA PD_A VSS 30f       $ estimate: 200 um to three blocks
 CW_CLKC CLKC VSS 10f      $ estimate: 60 um to the comparator
 CW_CMP CMP VSS 10f        $ estimate: 60 um back to the controller
-CW_AE0 AE0 VSS 8f         $ estimate: 50 um per activation line, driver to cell
-CW_AE1 AE1 VSS 8f
-CW_AE2 AE2 VSS 8f
-CW_AE3 AE3 VSS 8f
-CW_AE4 AE4 VSS 8f
-CW_AE5 AE5 VSS 8f
-CW_AE6 AE6 VSS 8f
-CW_AE7 AE7 VSS 8f
-CW_AE8 AE8 VSS 8f
-CW_AE9 AE9 VSS 8f
-CW_AE10 AE10 VSS 8f
-CW_AE11 AE11 VSS 8f
-CW_AE12 AE12 VSS 8f
-CW_AE13 AE13 VSS 8f
-CW_AE14 AE14 VSS 8f
-CW_AE15 AE15 VSS 8f
+CW_AE0 AE0 VSS 6f         $ estimate: 42 um per activation line, driver to the column's edge
+CW_AE1 AE1 VSS 6f
+CW_AE2 AE2 VSS 6f
+CW_AE3 AE3 VSS 6f
+CW_AE4 AE4 VSS 6f
+CW_AE5 AE5 VSS 6f
+CW_AE6 AE6 VSS 6f
+CW_AE7 AE7 VSS 6f
+CW_AE8 AE8 VSS 6f
+CW_AE9 AE9 VSS 6f
+CW_AE10 AE10 VSS 6f
+CW_AE11 AE11 VSS 6f
+CW_AE12 AE12 VSS 6f
+CW_AE13 AE13 VSS 6f
+CW_AE14 AE14 VSS 6f
+CW_AE15 AE15 VSS 6f
 .ends dewcim_macro

@@ -28,35 +28,45 @@ run inside ngspice through d_cosim and Verilator.
  DEINT─► │ mirrors, VCM │───VCM─────────────┼──►│ OTA, Cf, reset  │      ▼
 ASSIST─► │ DUMP buffer  │───IBO─────────────┴──►└───────▲─────────┘ ┌──────────────────┐
          └──────────────┘                           RST │ CLR       │dewcim_comparator │◄─ VCM
- CLK RST_N PD CONV ─► ┌─────────────────┐───────────────┘  CLKC ──► │ PMOS StrongARM+SR│
+ CLK RST_N PD CONV ─► ┌─────────────────┐───────────────┘  CLKC ──► │preamp, StrongARM │
                       │ dewcim_ctrl (SV)│◄──────────────── CMP ──── └──────────────────┘
  CODE[6:0] VALID READY◄└─────────────────┘  (d_cosim, kit cells at every analog input)
 ```
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated with ngspice by
-`signoff sim` on the benches that signoff/dewcim.toml names, one bench and corner at a time; the
-log of `make test` holds the same runs for every corner. Transfer codes at tt were read from the
-transfer bench's waveforms (raw counts 8, 72, 68, 40, 12, 40, 8 for the zero frame and the six
-conversions).
+The weight column is drawn, and signoff/dewcim.toml simulates its extraction in every bench;
+bias, integrator and comparator are still schematics. Figures marked "extracted" come from runs
+on the extracted column; the others are from the schematic, taken before the column was drawn.
+All were simulated with ngspice by `signoff sim`, one bench and corner at a time; the log of
+`make test` holds the same runs for every corner. On the schematic, transfer codes at tt were
+read from the transfer bench's waveforms (raw counts 8, 72, 68, 40, 12, 40, 8 for the zero frame
+and the six conversions).
 
 | row (specification) | limit | figure | corners run | state |
 |---|---|---|---|---|
-| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 0 (tt, codes 64, 60, 32, 4, 32, 0), 1 (ss_cold), 2 (ff_hot), 1 (sf), 1 (fs) | all five | met on the schematic; the extracted column is not drawn yet |
+| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | extracted: 0 (tt, codes 64, 60, 32, 4, 32, 0); schematic: 0 (tt), 1 (ss_cold), 2 (ff_hot), 1 (sf), 1 (fs) | tt extracted, all five on the schematic | met; the other corners are not run on the extracted column yet |
 | Memory pattern and complement | 0 errors | 0 | all five | met |
 | Mismatch, k = 16 gain error sigma | 1.0 count | 0.47 count (50 samples) | tt | met |
-| Supply, k = 8 shift under 40 mV ripple | 1 count | 1 (tt), 2 (ss_cold), 0 (ff_hot), 2 (sf), 1 (fs) | all five | missed at ss_cold and sf |
-| Noise at 85 C, from .noise | 0.1 count | 0.083 (tt), 0.081 (ss_cold), 0.094 (ff_hot), 0.079 (sf), 0.089 (fs) | all five | met |
-| Power-down current, ff_hot | 200 nA | 173 nA | ff_hot | met |
+| Supply, k = 8 shift under 40 mV ripple | 1 count | 0 (tt), 0 (ss_cold), 1 (ff_hot), 0 (sf), 0 (fs), from the sweep's clock-rate case; every phase and rate in doc/supply-sweep.md, worst 1 | all five | met |
+| Noise at 85 C, from .noise | 0.1 count | 0.095 (ff_hot) after the supply-ripple changes; before them 0.083 (tt), 0.081 (ss_cold), 0.094 (ff_hot), 0.079 (sf), 0.089 (fs) | ff_hot rerun | met |
+| Power-down current, ff_hot | 200 nA | 127.6 nA with the preamplifier (173 nA in an earlier run) | ff_hot | met |
 | Power-down retention | 0 bits | 0 | ff_hot | met |
-| Wake-up to a valid k = 16 code | 3 us | 2.56 (tt), 2.51 (ss_cold), 2.59 (ff_hot), 2.56 (sf), 2.58 (fs) | all five | met |
+| Wake-up to a valid k = 16 code | 3 us | 2.64 (ss_cold) after the supply-ripple changes; before them 2.56 (tt), 2.51 (ss_cold), 2.59 (ff_hot), 2.56 (sf), 2.58 (fs) | ss_cold rerun | met |
 | Analog power, back-to-back full scale | 100 uW | 48.8 uW | tt | met |
-| Integrator PSRR at 1 MHz (stretch) | 40 dB | 29.6 dB (tt), 24.5 dB (ff_hot) | tt, ss_cold, ff_hot | missed (stretch, gates nothing) |
-| OTA phase margin in the reset loop | 60 deg | 65.5 (tt), 62.2 (ss_cold), 67.4 (ff_hot), 64.5 (sf), 66.4 (fs) | all five | met |
+| Integrator PSRR at 1 MHz (stretch) | 40 dB | 28.2 dB (tt) after the supply-ripple changes; before them 29.6 dB (tt), 24.5 dB (ff_hot) | tt rerun | missed (stretch, gates nothing) |
+| OTA phase margin in the reset loop | 60 deg | 76.4 (ss_cold) with the OTA's tail decoupled and the comparator's 65 fF; before them 65.5 (tt), 62.2 (ss_cold), 67.4 (ff_hot), 64.5 (sf), 66.4 (fs) | ss_cold rerun | met |
 | Reset switch R_on (DR3) | 5 kOhm | 0.71 kOhm at ss_cold | all five | met |
-| Branch charge per frame (DR1) | 0.16 fC | 0.13 fC at ff_hot, 0.05 to 0.07 fC elsewhere | all five | met |
-| Comparator at 0.25 count (DR5) | decides, 3 ns | decides both ways, 2.8 ns at ss_cold | all five | met |
+| Branch charge per frame (DR1) | 0.16 fC | extracted: 0.129 fC at ff_hot, 0.035 (ss_cold), 0.057 (tt), 0.048 (sf), 0.064 (fs) | all five | met (signoff/dewcim_column.toml) |
+| Comparator at 0.25 count on the integrator's own VOUT (DR5) | decides, 3 ns | decides both ways; 2.58 ns at ss_cold, 1.05 to 1.60 elsewhere | all five | met |
+| Bias start-up into 0.2 % bands (DR2) | 1.025 us | extracted column, schematic bias: 0.716 (tt), 0.706 (ss_cold), 0.686 (ff_hot), 0.686 (sf), 0.733 (fs) | all five | met |
+| Start-up loop phase margin, ASSIST high (DR2b) | 60 deg | extracted column: 71.7 (tt), 65.6 (ss_cold), 65.5 (ff_hot), 72.2 (sf), 71.3 (fs) | all five | met |
+| DUMP buffer phase margin | 60 deg | 73 (ff_hot), 84 (tt), 105 (ss_cold), 88 (sf), 80 (fs) | all five | met |
+| Unit-sum gain error at k = 16, DC (H3) | 0.25 count | 0.165 (ff_hot), 0.12 (tt), 0.05 (ss_cold), 0.14 (sf), 0.11 (fs) | all five | met |
+| Zero conversion, frame to frame (H4) | 0.1 count | 0.017 at ff_hot, 0.003 or less elsewhere | all five | met |
+| Zero conversion across 1.08 to 1.32 V (H4) | 0.25 count | 0.117 (ff_hot), 0.012 (tt), 0.100 (ss_cold), 0.002 (sf), 0.029 (fs) | all five | met |
+| Comparator kick on VOUT at a decision (H5) | 0.9 mV | 0.09 (ss_cold), 0.15 (tt), 0.19 (ff_hot), 0.17 (sf), 0.14 (fs) | all five | met |
+| Comparator threshold against VCM (H5) | 0.9 mV | 0.11 (ss_cold), 0.18 (tt), 0.06 (ff_hot), 0.13 (sf), 0.03 (fs) | all five | met |
 
 The model, the controller bench, the Icarus reset test and the stock flow are not built yet, so
 their rows fail and are listed in signoff/pending with everything else that is open.
@@ -93,11 +103,31 @@ rises. A frame is RST 4 clocks, INT 32, DEINT until the comparator trips (at mos
 A frame that reaches the DEINT limit raises no VALID and is followed by a 32-clock reset. PD
 acts at once, with or without a clock: an interrupted frame raises no VALID.
 
+## Layout
+
+![weight column](doc/column_layout.png)
+
+scripts/draw_column.tcl draws the column in Magic from the kit's device generators: the weight
+cell is drawn once and stepped 16 times, with the pedestal cell above it, a dummy row of unit
+source and cascode at each end (every terminal on VSSA), and the write drivers at the bottom.
+All 17 unit sources have one orientation. Each row has its own substrate ties and, over its PMOS,
+its own well ties. Metal1 runs vertically, Metal2 along the rows and Metal3 through the column.
+AE0..AE15, WL0..WL15, PED, D and WE are labelled on Metal2 at the left edge, and SUM, DUMP, VBN,
+VCASU, VDDA and VSSA on Metal3 at the top.
+
+| figure | value | run |
+|---|---|---|
+| size | 37.2 x 121.6 um, 4536 um² | `signoff run signoff/dewcim_column.toml` |
+| DRC (the kit's KLayout deck, main and extra rules) | 0 markers | same |
+| LVS (netgen) | match, 274 devices; the four dummies dropped | same |
+| wiring capacitance | 382 fF in all; SUM 11.6 fF, DUMP 13.2 fF, VBN 99 fF | same, and `signoff extract` |
+
 ## Commands
 
 ```
 make demo    # one whole-macro conversion sequence at typical; prints its codes
-make test    # own tests, then `signoff run signoff/dewcim.toml`, then the pending list
+make supply-sweep  # supply ripple at each phase and rate, every corner; writes doc/supply-sweep.md
+make test    # own tests, then `signoff run` on both configurations, then the pending list
 ```
 
 `make demo` takes about 15 to 30 minutes, because a run of the whole macro costs 2 to 4 minutes of
@@ -105,7 +135,9 @@ one core per simulated microsecond; `make test` runs every bench at every corner
 on 8 cores (the test log prints each run's wall time and minutes per simulated
 microsecond).
 
-`make` builds the controller's library (build/dewcim_ctrl_cosim.so) with `ngspice vlnggen`.
+`make` builds the controller's library (build/dewcim_ctrl_cosim.so) with `ngspice vlnggen`, and
+the column's layout (build/dewcim_column.gds, with the Magic views in build/mag) with Magic.
+`make plot` draws doc/column_layout.png from it with KLayout.
 The sign-off needs the `signoff` command, a tool this project uses and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every
 failing item is on signoff/pending, the list of what is not met or not built yet.
@@ -118,7 +150,8 @@ failing item is on signoff/pending, the list of what is not met or not built yet
 | top/ | the macro netlist and the controller's ngspice wrapper |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice decks and Tcl command benches; the whole-macro decks are typed out by scripts/gen_benches.tcl |
-| scripts/ | generators and the noise estimator |
-| tests/ | tcltest suites; tests/cases holds their input decks |
-| signoff/ | the locked rows, the configuration and the pending list |
-| doc/, docs/ | design review record, review state, design failures |
+| scripts/ | generators, the column's layout and plot scripts, and the noise estimator |
+| sweep/ | the supply sweep's configuration and decks, typed out by scripts/gen_benches.tcl |
+| tests/ | tcltest suites; tests/cases holds their input decks, tests/faults the planted faults |
+| signoff/ | the locked rows, the configurations (the macro, and the drawn column alone) and the pending list |
+| doc/ | design review record, review state, design failures |

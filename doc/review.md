@@ -6,8 +6,9 @@ runs of the first cut, named by bench and corner.
 
 | id | shown by | state now |
 |---|---|---|
-| DR1 | column bench (branch_charge row); transfer at k = 15, 16 | met on the schematic: -0.067 fC a branch at tt, -0.050 fC at ss_cold, against 0.16 fC |
-| DR2 | wakeup bench: each line's settling before the zero frame and its drift to the first conversion | open: the wakeup row is met, but VBN, the PMOS line and VCASU are still moving when the zero frame starts (VBN drifts 22 mV at ff_hot); the codes hold because units and the 8x leg move together |
+| DR1 | column bench (branch_charge row); transfer at k = 15, 16 | met on the extracted column (column bench of signoff/dewcim.toml, bias and integrator as schematics): -0.057 fC a branch at tt, -0.129 fC at ff_hot, -0.035 fC at ss_cold, against 0.16 fC |
+| DR2 | bias bench (bias_startup row): each line's settling into its 0.2 % band from the PD release, against the zero frame's start at 1.025 us | met (bias bench, bias and integrator schematic, column extracted): last line in its band at 0.716 us (tt), 0.706 (ss_cold), 0.686 (ff_hot), 0.686 (sf), 0.733 (fs); three attempts in doc/failures.md |
+| DR2b | bias bench; assist_stability bench (its row, 60 deg) | met: the start-up loop's margin is 65.5 deg at ff_hot, 65.6 at ss_cold, 71.3 to 72.2 at tt, sf and fs (extracted column); wakeup bench on the new start-up: a valid k = 16 code at 2.545 us (ff_hot) and 2.496 us (ss_cold) |
 | DR3 | reset bench (reset_ron, reset_residue rows); controller bench for the 32-clock reset | R_on 0.71 kOhm at ss_cold and a 4-clock residue below 0.01 count; the timeout case waits for the controller bench |
 | DR4 | transfer; controller bench | the latch is cleared by RST and the first two DEINT samples are ignored; transfer codes are right at k = 16; the controller bench is not built yet |
 | DR5 | comparator bench (comparator_* rows) at 0.9 mV both ways | met at ss_cold, tt and ff_hot: 2.8 ns at ss_cold; the crossings are not run yet |
@@ -19,3 +20,5 @@ runs of the first cut, named by bench and corner.
 | R1 | controller bench with CONV low | RST is held in IDLE in the RTL; the controller bench is not built yet |
 | R2 | supply bench | the ripple starts after the zero frame and a clean conversion; 1 count shift at tt |
 | R3 | transfer (weights written while READY is high) | READY, CONV, VALID and A timing stated in the README and built in the RTL |
+| H3 | error-split bench (unit_gain row), mismatch bench, transfer at ff_hot | DC gain error -0.165 count at ff_hot, -0.12 at tt, -0.05 at ss_cold (was -1.79 at ff_hot) |
+| H4 | reset bench, error-split bench (zero_frame_drift, zero_supply_drift rows) | injection 0.08 to 0.10 count (was 3.3 to 4.4); zero conversion moves 0.12 count across the supply range at ff_hot, 0.02 count or less from frame to frame |

@@ -1,0 +1,300 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix now in the
+design. Figures come from schematic runs at the corner named.
+
+## Unit current at half its value (bias, tt)
+The reference diode was one W = 10 um, L = 20 um device for twenty W = 0.5 um units. Narrow
+devices carry less current per width, so Iu came out at 59 nA from 1.7 uA. The reference is now
+twenty devices of the unit's own geometry, which gives 102 nA from 2 uA.
+
+## Stacked leg devices 1.6 % weak (bias, tt)
+An 8x leg built from 2-series, 2-parallel groups of unit devices (for four times the unit's area)
+carried 1.6 % less than the same number of single units, because the lower device of each pair
+runs at a small Vds. The leg is now eight branches identical to a column unit. Matching comes
+from the units' own size instead: W/L = 1/40 puts them near strong inversion (gm/I about 11/V),
+about 1.4 % sigma each.
+
+## Gain error from SUM moving with k (column and integrator, tt)
+A single-stage OTA carrying k Iu through Cf needs an input difference of k Iu / gm, so SUM sat
+35 to 40 mV below VCM during a full-scale INT. The unit sources, with their drains on SUM, lose
+1.5 % per 100 mV of Vds, which gave a 0.9-count gain error at k = 16. Each unit and each leg
+branch now has its own cascode, and the error fell to 0.4 count.
+
+## Zero-current state in the cascode bias (bias, ss_cold)
+The cascode gate line VCASU was fed from a copy of the de-integration PMOS line, which is itself
+set by the cascoded leg: with no current anywhere the loop holds, and the ss_cold operating point
+found that state (VOUT did not move). VCASU is now fed from the VCASP branch, which VBN alone sets.
+
+## OTA output floor above VCM (integrator, tt)
+With the folding cascode gate at 0.69 V the NMOS stack needed VOUT above about 0.5 V, while the
+reset loop holds VOUT at VCM (0.44 V). The loop ran out of gain and SUM sat 65 mV off. The
+cascode gate diode was lengthened to give about 0.52 V, which leaves the folding nodes at 0.18 V.
+
+## Comparator hysteresis from its SR latch (comparator, tt)
+The latch's gates loaded the StrongARM outputs unequally, by the state held, and moved the
+threshold about 3 mV toward the previous decision. Identical minimum inverters now buffer both
+outputs into a NAND SR latch.
+
+## Comparator kickback through unequal source impedances (comparator, tt)
+The forming input channels kicked both gates by the same charge, but the 0.5 pF INP side moved
+four times more than the 2 pF INN side, and the threshold went past -12 mV. The tail now limits
+its current, and a small MIM capacitor from the inverted clock to each input takes the charge
+back. MOS dummies tried first did not track corners (tenfold spread); MIM caps do.
+
+## Miller kick from the latch nodes (comparator, tt)
+The X nodes rising at about 0.6 V/ns drove current through the input pair's Cgd into the input
+sources, about 1.5 mV differential. PMOS cascodes with their gates at VSSA now sit between the
+pair and X.
+
+## Comparator slow at ss_cold (comparator, ss_cold)
+A weak tail decided in 4.1 ns at ss_cold, and a stronger one drew 9.6 uA at tt. The tail is four
+times stronger and is cut once a decision is made: 2.8 ns and 7.7 uA.
+
+## d_cosim outputs start at 0 (controller)
+d_cosim holds every output at 0 through the operating point, which would start the analog blocks
+powered up and out of reset. RST_INT and PD_A leave the wrapper inverted and pass a kit inverter,
+and every controller flop resets to 0, so the operating point is the power-down state.
+
+## Power-down current over the limit (all blocks, ff_hot)
+The first whole-macro power-down run drew 212 nA from VDDA at ff_hot, against 200 nA. Long-channel
+NMOS devices have a threshold near 0.2 V, so with their gates at VSSA they still leak several nA
+per micron at 85 C, and the PMOS clamps that held the gate lines at VDDA fed them: the OTA's
+folding stack (36 nA), its cascode gate sink (17 nA), the IBO sink, the DUMP buffer's bias sink
+and the 8x leg (10 nA each). Short-channel switches now open those branches in power-down, and
+the MIRD clamp is gone. The run gave 173 nA afterwards.
+
+## Bias lines still moving at the zero frame (bias, ff_hot; replaced)
+The start-up assists drive about 20 uA into VBN and out of the PMOS line for the first 50 WAKE
+clocks. VBN overshoots and then relaxes through the reference diode alone, so at ff_hot it is
+still 22 mV above its final value when the zero frame starts (the PMOS line 50 mV, VCASU 40 mV).
+The codes hold (63 at k = 16) because the units and the 8x leg share VBN, but the zero frame is
+taken on moving currents, which DR2 forbids. A weaker assist halved the drift and did not remove
+it. The assist has to end near the final value (a replica, or a shorter and stronger pulse with
+a clamp). These assists were replaced; the entry below follows the work.
+
+## Supply ripple shifts the k = 8 code by 2 counts (whole macro, ss_cold and sf; open)
+The supply bench's 40 mV square ripple at the clock rate, started after the zero frame, moved the
+k = 8 code by 2 counts at ss_cold and sf (1 at tt and fs, 0 at ff_hot), against 1. The
+integrator's PSRR is only 30 dB at 1 MHz (25 dB at ff_hot), and at the clock rate the ripple
+reaches VOUT and the bias lines in step with each comparator decision, so it acts as an offset
+that the clean zero code does not hold. No fix is in yet; the row is on the pending list.
+
+## Code bits read as zero (benches)
+The first whole-macro runs printed codes with random low bits missing: the control block summed
+each code into a vector named code0, code1 and so on, which replaced the node voltages of the
+same names, so the next reads of those lines failed. The sums are now named conv0, conv1, and the
+bits are read as each line's largest value in a window while VALID is high.
+
+## Runs of the whole macro take 2 to 4 minutes per simulated microsecond
+About 1200 PSP transistors switch at 100 MHz, and each clock edge forces short time steps.
+A 0.7 us piece ran more than twice as long at reltol = 1e-4 as at the default, so the sign-off
+runs use gear integration at the default tolerance; the transfer codes at tt are exact with it. The transfer bench was
+cut to six conversions and the wake-up bench ends at 3.1 us. With eight runs at once the
+transfer bench at ss_cold passed its 30-minute limit in the first whole CI run, and the pattern
+row, which has no pending entry, failed for want of a figure; the whole-macro benches now have
+60 to 90 minutes.
+
+## Cheaper whole-macro runs that moved the codes (benches, tt, ss_cold, ff_hot)
+To fit CI on two cores we timed the transfer deck with cheaper settings, each against the codes
+it gave. Feeding the logic inputs through 1 kOhm instead of kit buffers and trapezoidal
+integration with steps up to 2 ns kept every code at tt, ss_cold and ff_hot (64, 60, 32, 4, 32,
+0 at tt) and brought a run from 3.3 to 5.2 minutes per simulated microsecond down to about 2 on
+a loaded machine. A charge tolerance of 1e-13 C (chgtol, ten times the default) halved that
+again, but the codes moved by up to 2 counts at every corner (65, 61, 30, 4, 34, 0 at tt), so
+the default stays. A run's time is almost all device evaluation (89 % in a profile of the demo
+deck), 40 to 50 time points a clock period, most of them at the clock's edges.
+
+## Bench traps met
+- vlnggen names its library after the first argument ending in ".v"; with .sv sources it wrote
+  build/.so. The Makefile renames it.
+- In an ngspice control block `>` redirects output and `let x = a > b` does not compare; the
+  benches use `gt`, `lt` and `le`.
+- After .noise the current plot holds only the integrated totals; the noise bench selects
+  noise1 before writing the spectra, and writes device vectors by name, because the kit
+  resistors' sub-source names contain spaces.
+- Tcl's regular expressions read `\b` as a backspace, not as a word boundary, so the command
+  benches' search of their ngspice logs for `Error:` lines never matched, and a deck whose
+  control block failed still passed. The search now uses `\y`; tests/bench_scripts.test runs a
+  deck with an error line and expects the bench to fail.
+- sinc^2(pi f T) ripples with period 1/T, far finer than a decade grid; the estimator resamples
+  between points up to 100/T and uses the mean of sin^2 above.
+
+## Metal1 under its minimum area at the column's stacks (column layout, DRC)
+The first GDS of the column broke M1.d (0.09 um²) at 66 places in `signoff run
+signoff/dewcim_column.toml --only drc,lvs`. Each via stack on a bit-line, SUM or DUMP terminal of
+a narrow device (W = 0.15 or 0.2 um) had a Metal1 pad of 0.26 by 0.33 um, 0.086 um². The stacks
+sit 0.1 um below the source/drain line to clear the gate contact, so the pad could not grow
+upwards. It is now 0.3 um wide (0.099 um²), and the deck finds nothing.
+
+## N-well notches in the write-driver row (column layout, DRC)
+The same run gave two NW.b markers (notch under 0.62 um) between the driver PMOS. The row's n-well
+began at 4.8 um, above the wells that the kit's generator draws round the 1 um PMOS (from
+4.43 um). It now begins at 4.3 um.
+
+## Branch charge over its limit on the extracted column (column, ff_hot)
+The first extraction gave 0.167 fC at ff_hot against 0.16, and 0.112 fC at tt (`signoff sim
+signoff/dewcim_column.toml column`). At the reset release SUM is kicked from 0.49 V to 0.07 V just
+as the branch is steered onto it, and the cell's X node follows it. Runs of that deck with single
+coupling capacitors taken out of the extracted netlist showed that X's 0.15 fF to SUM alone was
+worth 0.033 fC, because SUM's Metal3 line ran over X's wire under the SUM switch. The two switches
+changed places, so that SUM's line lies on the far side of its switch from X: X now couples
+0.04 fF to SUM, and the row holds at every corner (0.129 fC at ff_hot, 0.057 fC at tt). The margin
+rests on SUM's capacitance: the schematic with only the 22 fF estimate between blocks gives
+0.174 fC at ff_hot.
+
+## Gain error at ff_hot from the unit cascode gate (bias, ff_hot)
+The transfer row sat on its limit at ff_hot (codes 62, 58, 31 for k = 16, 15, 8). The mismatch
+bench run without mismatch showed a DC gain error of -1.79 counts at k = 16 there. The cascode
+gate came from two NMOS diodes at 100 nA, which tracked Vt and put the unit sources' drains at
+0.13 V at ff_hot (0.31 V at ss_cold). The sources left saturation, and the 8x leg, whose
+cascodes see PG rather than VCM, sat 8 mV higher and ran 2.3 % strong. The PG assist's long
+NMOS leaked a further 4.8 nA out of PG (0.6 % of Id). The cascode gate is now a replica of the
+cascode at the unit's density between two rhigh resistors in 3:7, so the drains sit at
+0.3 (VDDA - Vgs), 0.20 to 0.35 V over the corners. The assist has a short switch below it and
+PG's clamp is two in series. The gain error is now -0.15 count at ff_hot (mismatch bench) and
+-0.165 count in the error-split bench, -0.12 at tt and -0.05 at ss_cold.
+
+## Reset injection moved with the supply (integrator, every corner)
+The reset release left 4.39 counts on Cf at ff_hot and 3.33 counts at the same corner with a
+1.08 V supply (reset bench, sharp edge). The zero frame removes it only while it repeats, so a
+supply move after wake-up shifted every code by up to a count. A dummy switch of half the
+switch's area on SUM, driven by an inverter of RST, now takes back the SUM-side charge. The
+injection is 0.08 to 0.10 count at ss_cold, tt and ff_hot at both 1.08 and 1.32 V (scratch runs
+of the reset bench). The zero conversion moves by 0.117 count across the supply range at
+ff_hot and 0.100 at ss_cold (error-split bench). The kick on SUM at the release is still -200
+to -370 mV, as the dummy turns on after the switch is off.
+
+## DUMP buffer with 13 to 21 degrees of phase margin (bias, every corner)
+The new loop-gain bench showed the buffer's unity gain at 36 to 54 MHz with a 54 fF Miller
+capacitor, past the output pole on DUMP: 13 deg at ff_hot, 21 deg at ss_cold. A 0.29 pF
+capacitor with a triode NMOS of about 40 kOhm in series now gives 73 deg at ff_hot, 84 deg at
+tt and 105 deg at ss_cold (dump_stability bench). An rppd resistor in its place made the fs
+operating point report a singular matrix on the node between the two.
+
+## Bias lines still moving at the zero frame (bias, tt, sf, fs, ff_hot; closed)
+The new bias bench takes each line's final value from an awake operating point and its band
+from its move for IREF up 0.2 % (VBN 0.14 to 0.20 mV). The old assists drove VBN to 815 mV and
+PG to 88 mV at ff_hot, and no line settled by the zero frame. VBN's own time constant
+is 153 ns at ss_cold and 224 ns at ff_hot (66 unit gates, 20 of them in the reference), so the
+assist must end within about 2 mV at ff_hot. Attempts, each a bias-bench run at ff_hot and
+ss_cold:
+- The reference alone on a node of its own (VR) during ASSIST, kicked up by a MIM capacitor at
+  the release, with a 5-transistor OTA driving VBN after it and VR joining VBN when ASSIST
+  falls. PG and VCASP get a charge kick at the release, VCM a 6.4 uA divider. With the OTA's
+  gates on VBN and VR, their channel charge moved the joined line by -5 to -12 mV at the join.
+- The OTA reaching VR and VBN through switches: the join is clean, and every line is inside its
+  band by 1.006 us at ss_cold (limit 1.025 us). At tt, sf, fs and ff_hot the OTA's systematic
+  offset is too large: +2.8 mV at tt, and from -1.2 mV (ss_cold) to +16 mV (ff_hot) with a
+  4 um/1 um tail; a weaker tail gave -2.7 and -4.7 mV and was too slow at ss_cold. With the
+  committed cells VBN is inside its band by 1.021 us at tt, 1.018 us at sf and 1.030 us at fs
+  and still outside at ff_hot, and PG and IBO are still outside at the end of the run at those
+  four corners (scratch runs before the last change left VBN 0.28 mV low at ff_hot and PG and
+  IBO off by about twice their bands).
+- The third attempt makes the join cancel the offset. During ASSIST the twenty reference
+  devices keep their gates on VBN and put their drains on a node X of their own, which takes
+  IREF; the same OTA follows X onto VBN. X integrates IREF less the reference current, so the
+  loop settles where the reference carries IREF, whatever the OTA's offset, which now only sets
+  X - VBN (+5.2 mV at ss_cold, -2.8 mV at ff_hot). When ASSIST falls the OTA stops and a switch
+  joins X to VBN, which moves the drains by that offset alone. The loop has two integrating
+  nodes, X and VBN (4.7 pF behind the OTA), so a resistor and capacitor on X (36 kOhm, 1.37 pF)
+  put a zero below the follower's pole; a new row holds its margin (assist_stability, 60 deg).
+  The OTA's mirror went from L = 8 to 2 um (its pole cost 12 deg at ss_cold) and its output
+  switch from 1 to 2 um (8 kOhm with VBN's 4.7 pF was a pole inside the loop). A wider input
+  pair (32 um) raised the OTA's gm but lowered the margin at ss_cold to 39 deg. The capacitor also kicks X at the release; the kick is set so that PG
+  reaches its value from above at ss_cold and fs, since PG's own time constant (110 to 130 ns
+  at ss_cold) is what is left: with 0.34 pF of kick the last line settled at 0.88 us at
+  ss_cold, with 0.54 pF VBN overshot and the last line settled at 0.81 us. With the resistor on X
+  the stability bench's operating point met a singular matrix in gmin stepping at ff_hot; the
+  network is now switched at X and hangs on nothing while awake. The sizing figures above come
+  from scratch runs of the bias and assist_stability decks.
+  Runs (signoff sim, bias and integrator schematic, column extracted, wire estimates of the
+  macro netlist): the last line is inside its band at 0.716 us at tt, 0.706 at ss_cold, 0.686
+  at ff_hot, 0.686 at sf and 0.733 at fs, PG last at tt, ss_cold and fs; the loop's margin is
+  71.7, 65.6, 65.5, 72.2 and 71.3 deg. The row is met. On the whole macro the wakeup bench
+  gave a valid k = 16 code at 2.545 us at ff_hot and 2.496 us at ss_cold, with VBN at the zero
+  frame within 0.03 mV of its value at the first conversion; powerdown at ff_hot drew 164.9 nA.
+  Six fixed-seed mismatch samples of the bias bench (outside the row, which runs the nominal
+  sample) gave 0.72 to 0.81 us at tt, 0.68 to 0.72 us at ff_hot and 0.66 to 0.94 us at ss_cold;
+  the slowest line there is VCM, which sits up to 9 mV off its final value while its assist
+  divider is on and settles with its own 166 ns after ASSIST falls. Resistors of four times
+  the area in both VCM dividers brought that sample from 0.94 to 0.84 us only, so the rest is
+  still to be found; nothing of it is changed yet. Not run: an extracted bias block.
+
+## Floating start-up OTA nodes (bias, tt)
+With ASSIST low the start-up OTA's tail, mirror and the nodes behind its switches floated, and
+the awake operating point of the error-split bench failed at tt (timestep too small). They are
+now held at VSSA while ASSIST is low.
+
+## Integrating operating point 0.2 V low (noise bench, tt, ff_hot, sf, fs)
+The noise bench sets its operating point by an ideal current IDC into SUM and 1 GOhm across Cf,
+and IDC was taken from the branch current. With the committed cells VOUT came out at 0.16 to
+0.42 V instead of VCM + 0.1 V, and the bench stopped, with or without the new start-up: besides
+the branches and the resistor, 0.22 nA flows into SUM at tt and 85 C (the open reset switch
+carries 33 fA of it), and at 1 GOhm each pA is 1 mV. IDC is now bisected on VOUT within 50 nA
+of the first guess (command_bench.tcl, shared with the stability bench's integrating loop).
+
+## Bench traps met (error-split bench)
+- A vector made by let or meas belongs to the plot that was current; after the next transient
+  it is not found by name, so the bench keeps such values in control variables (set) first.
+
+## Comparator kick on the integrator's output (comparator, tt and ss_cold; H5)
+The StrongARM's input pair sat on VOUT and VCM directly. At each evaluation its channels formed
+and drew their charge from the input gates, and on the macro's own VOUT (the OTA's output, tied
+to SUM through Cf) that moved VOUT by 39 mV within the evaluation and back at precharge, against
+3.5 mV on the 2.9 pF VCM line. The latch decided on the kicked value: on a slow ramp of VOUT it
+tripped with VOUT still 9 mV above VCM. The old bench had driven the inputs from 1 kOhm sources
+with 0.5 and 2 pF, so its 0.25-count rows passed. Figures from the new comparator bench (bias,
+column and integrator driving INP, VCM driving INN) with the old comparator at tt.
+A continuous-time preamplifier now stands between the inputs and the latch: a PMOS pair on IBO,
+PMOS cascodes with their gates at VSSA, NMOS diode loads. Three attempts led to its sizes:
+- Cascodes of L = 0.13 um under the latch's 8 um input pair: the latch kicked the preamplifier's
+  outputs by 0.39 V at ff_hot, which cut the cascodes off, and VOUT still moved 1.56 mV.
+- A 2 um latch pair and cascodes of L = 0.5 um: 0.04 mV at ss_cold and 0.12 mV at ff_hot, but a
+  decision time of 2.97 ns at ss_cold, because the preamplifier's outputs sit at 0.44 V there.
+- A 4 um latch pair for its offset, a tail switch of twice the strength for the decision time,
+  and larger loads: the figures in the README.
+
+## Supply ripple reaches VOUT through the input pairs' wells (integrator and comparator, ss_cold; H2)
+The path was found with a block bench of two k = 8 frames (bias, column, integrator, comparator
+and kit buffers, no controller), a clean frame and one under the supply bench's ripple, and a
+hold bench that releases the reset and steers nothing, so VOUT should stand still. At ss_cold,
+with the preamplifier in place and a 40 mV ripple on VDDA alone, VOUT and SUM moved 20 mV peak to
+peak and VCM 2 mV; with the ripple on VDD alone VOUT moved 0.05 mV. The unit and leg currents
+kept their ratio within 0.09 % and VCM its level within 0.16 mV. So the ripple acted on the
+comparator's decisions through VOUT - VCM, whose instantaneous value follows VDDA's edges: the
+first frame bench moved the trip by 3.7 clocks. The coupling was the gate-to-well capacitance of
+the PMOS pairs whose gates sit on SUM (the OTA's, 20 um2) and on VOUT (the preamplifier's), with
+the wells at VDDA. Attempts in the hold bench, VOUT peak to peak under the VDDA ripple:
+- a 1 pF capacitor on the OTA's tail node alone: 17.7 mV;
+- the OTA pair's bulk on its tail and 0.5 pF there: 6.9 mV;
+- the preamplifier's pair on its own tail as well: 2.1 mV;
+- 1 pF on the OTA's tail and 0.5 pF on the preamplifier's: 1.5 mV;
+- and 0.5 pF from the OTA's output cascode gate VCP to VDDA, which under-followed the supply by
+  5 mV: 0.9 mV on VOUT, 0.6 mV on VOUT - VCM at the decisions.
+The last is the design now.
+
+## Frames after a short reset unlike the zero frame (integrator, ff_hot)
+The 1 pF capacitor that held the OTA's tail against supply ripple, with the input pair's bulk on
+the tail, made TAIL remember the length of the last reset: 771.9 mV before a release after a
+long reset, 774.6 mV after a 4-clock one. The zero frame follows the long reset of WAKE and
+back-to-back frames a 4-clock one, so they differed by 0.121 count at ff_hot (error-split
+bench, zero_frame_drift row, 0.1 allowed). Without the capacitor the drift was 0.023 count but
+the supply shift at ss_cold went back to 2 counts; a quarter of it (about 0.25 pF) gave 0.057
+count and a 1-count shift at ss_cold and sf (supply bench), and is in.
+
+## Comparator bench's ramps relied on the old reset injection (comparator bench, every corner)
+The bench's ramp down started from the 15 mV that the reset release used to leave on VOUT. With
+the dummy switch VOUT starts within 0.2 to 3.6 mV of VCM, the ramp up ended below VCM and every
+comparator row went unmeasured. A 30-clock lift by one unit now comes first: the ramp down
+starts 11 to 18 mV above VCM at every corner.
+
+The supply sweep (doc/supply-sweep.md, 35 whole-macro runs of the schematic) then gave a k = 8
+shift of 0 in every case at ss_cold, tt and fs, 0 at sf except 1 at half the clock rate in
+phase with the clock, and 1 in every case at ff_hot, against the row's 1 count. That the
+ff_hot code moves from 32 to 31 at every phase, the zero frame rippled or not, points to a part
+of the shift that does not follow the phase; its size below one count is not known, because the
+whole-macro decks give whole codes. Block benches at ff_hot under ripple are still to be run.
+The reset release's share: in the frame bench at ss_cold with the ripple on VDD alone, which
+moves RST's swing, VOUT - VCM at the decisions moved 0.18 mV (0.05 count); it was not
+separated at other phases or corners.
