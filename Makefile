@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 
 CTRL_SV := rtl/dewcim_ctrl_cosim.sv rtl/dewcim_ctrl.sv
 
-.PHONY: all test own-tests demo crossings supply-sweep clean model ctrl-bench ctrl-reset flow layout plot
+.PHONY: all test own-tests demo crossings supply-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot
 
 all: build/dewcim_ctrl_cosim.so layout
 
@@ -86,8 +86,28 @@ crossings: all
 	tclsh scripts/crossings_report.tcl extra/crossings.toml build/crossings "$(CROSSING_BENCHES)" \
 	  $(CROSSING_CORNERS) > doc/crossings.md
 
+# The model's transfer bench with its typical defaults, without block simulations (fast).
+model: all
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/transfer.vvp benches/model_transfer_tb.sv model/dewcim_macro.sv rtl/dewcim_ctrl.sv
+	vvp -n build/model/transfer.vvp | grep -v '$$finish'
+
+# The model's transfer curve, INL and DNL at every corner, outside CI: each corner's parameters
+# from the model_params bench (block simulations), then PATTERNS patterns a k (fixed SEED).
+# Writes doc/linearity.md, build/linearity/CORNER.dat and doc/transfer_inl.png.
+LIN_CORNERS := tt ss_cold ff_hot sf fs
+PATTERNS ?= 200
+SEED ?= 1
+linearity: all
+	mkdir -p build/linearity
+	$(SIGNOFF) sim signoff/dewcim.toml model_params --corner $(shell echo $(LIN_CORNERS) | tr ' ' ,) \
+	  --samples 0 -j $(JOBS) --out build/linearity/params > build/linearity/params.log 2>&1 \
+	  || { cat build/linearity/params.log; exit 1; }
+	tclsh scripts/linearity.tcl build/linearity $(PATTERNS) $(SEED) $(LIN_CORNERS) > doc/linearity.md
+	gnuplot -e "dir='build/linearity'" scripts/plot_linearity.gp
+
 # Parts not built yet: each fails, so its rows stay on the pending list.
-model ctrl-bench ctrl-reset flow:
+ctrl-bench ctrl-reset flow:
 	@echo "$@: not built yet"; exit 1
 
 clean:
