@@ -30,6 +30,18 @@ foreach bench {transfer wakeup power supply powerdown memory demo} {
     } -result 1
 }
 
+test model-transfer-tb-matches "the committed model transfer bench is the generator's output" -body {
+    exec tclsh [file join $root scripts gen_benches.tcl] $tmp
+    expr {[slurp [file join $tmp model_transfer_tb.sv]] eq [slurp [file join $root benches model_transfer_tb.sv]]}
+} -result 1
+
+test model-transfer-tb-same-events "the model's bench has the deck's writes and slots" -body {
+    set sv [slurp [file join $root benches model_transfer_tb.sv]]
+    set sp [slurp [file join $root benches transfer.sp]]
+    list [regexp -all {slot_code\(} $sv] [regexp -all {meas tran tv\d+ when} $sp] \
+        [regexp -all {while READY is low} $sv] [regexp -all {meas tran rdy\d+ find} $sp]
+} -result {7 6 3 3}
+
 test sweep-matches "the committed supply sweep is the generator's output" -body {
     exec tclsh [file join $root scripts gen_benches.tcl] $tmp [file join $tmp sweep]
     set same 1
