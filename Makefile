@@ -87,8 +87,13 @@ crossings: all
 	  $(CROSSING_CORNERS) > doc/crossings.md
 
 # Parts not built yet: each fails, so its rows stay on the pending list.
-model ctrl-bench ctrl-reset flow:
+model ctrl-bench ctrl-reset:
 	@echo "$@: not built yet"; exit 1
+
+# The controller through the stock OpenROAD flow (FLOW_HOME) on ihp-sg13g2, in $$SIGNOFF_DIR or
+# build/flow; prints violations, slacks, power and area as figures.
+flow:
+	tclsh flow/run_flow.tcl
 
 clean:
 	rm -rf build

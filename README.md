@@ -68,8 +68,8 @@ and the six conversions).
 | Comparator kick on VOUT at a decision (H5) | 0.9 mV | 0.09 (ss_cold), 0.15 (tt), 0.19 (ff_hot), 0.17 (sf), 0.14 (fs) | all five | met |
 | Comparator threshold against VCM (H5) | 0.9 mV | 0.11 (ss_cold), 0.18 (tt), 0.06 (ff_hot), 0.13 (sf), 0.03 (fs) | all five | met |
 
-The model, the controller bench, the Icarus reset test and the stock flow are not built yet, so
-their rows fail and are listed in signoff/pending with everything else that is open.
+The model, the controller bench and the Icarus reset test are not built yet, so their rows fail
+and are listed in signoff/pending with everything else that is open.
 
 ## Use
 
@@ -122,6 +122,36 @@ VCASU, VDDA and VSSA on Metal3 at the top.
 | LVS (netgen) | match, 274 devices; the four dummies dropped | same |
 | wiring capacitance | 382 fF in all; SUM 11.6 fF, DUMP 13.2 fF, VBN 99 fF | same, and `signoff extract` |
 
+## Stock flow
+
+`make flow` (flow/run_flow.tcl) takes rtl/dewcim_ctrl.sv through the stock OpenROAD-flow-scripts
+($FLOW_HOME, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish drc`) on ihp-sg13g2,
+in $SIGNOFF_DIR or build/flow. Settings in flow/config.mk and flow/constraint.sdc: 100 MHz, ports
+2 ns outside the block with sg13g2_buf_4 drivers and 10 fF loads, clock uncertainty 0.2 ns
+(setup) and 0.05 ns (hold), 5 % derates early and late on
+cells and nets; CORNERS = slow fast (1.08 V 125 C, 1.32 V -40 C Liberty); HOLD_SLACK_MARGIN
+0.1 ns; CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100; fill cells without decaps; tracks at 0.48 x
+0.42 um on Metal1 to Metal5 and a global-route layer adjustment of 0.3; a 140 x 140 um die with a
+100 um core; OR_SEED 1 and one thread. flow/measure.tcl then times the routed block one corner at
+a time (that corner's Liberty only, the flow's OpenRCX parasitics, the committed SDC, propagated
+clocks), and flow/flow_figures.tcl (tests/flow_figures.test) reads the reports.
+
+| figure | value |
+|---|---|
+| violations: detailed route + antenna nets + KLayout rule markers | 0 (0 + 0 + 0) |
+| KLayout whole-area density markers (not counted above) | 15 |
+| worst setup slack (slow 5.159, fast 6.705) | 5.159 ns |
+| worst hold slack (slow 0.324, fast 0.135) | 0.135 ns |
+| cell area (4310 um² after synthesis; 42 flip-flops) | 4647 um² |
+| power at typical, 100 MHz | 368 uW |
+
+Run: `taskset -c 7 signoff sim signoff/dewcim.toml flow`, 94 s on one core. The power is
+vectorless (conv and cmp 0.1 transitions a clock, rst_n and pd held); with no input activity at
+all it is still 300 uW, the clock tree and the flip-flops' clock pins. The 15 density markers are
+the platform deck's rules on the whole layout's Activ, GatPoly, metal and TopMetal density; the
+flow's own metal fill (USE_FILL = 1, tried once) cleared only the two TopMetal ones, so they are
+left to the macro's fill.
+
 ## Commands
 
 ```
@@ -153,5 +183,6 @@ failing item is on signoff/pending, the list of what is not met or not built yet
 | scripts/ | generators, the column's layout and plot scripts, and the noise estimator |
 | sweep/ | the supply sweep's configuration and decks, typed out by scripts/gen_benches.tcl |
 | tests/ | tcltest suites; tests/cases holds their input decks, tests/faults the planted faults |
+| flow/ | the stock OpenROAD flow's configuration, constraints, driver and figure reader |
 | signoff/ | the locked rows, the configurations (the macro, and the drawn column alone) and the pending list |
 | doc/ | design review record, review state, design failures |
