@@ -145,7 +145,8 @@ clocks), and flow/flow_figures.tcl (tests/flow_figures.test) reads the reports.
 | cell area (4310 um² after synthesis; 42 flip-flops) | 4647 um² |
 | power at typical, 100 MHz | 368 uW |
 
-Run: `taskset -c 7 signoff sim signoff/dewcim.toml flow`, 94 s on one core. The power is
+Run: `taskset -c 7 signoff sim signoff/dewcim.toml flow`, 90 to 94 s on one core (two runs, the
+same figures and the same databases). The power is
 vectorless (conv and cmp 0.1 transitions a clock, rst_n and pd held); with no input activity at
 all it is still 300 uW, the clock tree and the flip-flops' clock pins. The 15 density markers are
 the platform deck's rules on the whole layout's Activ, GatPoly, metal and TopMetal density; the
