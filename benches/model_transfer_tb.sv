@@ -522,35 +522,41 @@ module model_transfer_tb;
     c = slot_code(1735.000, 3985.000, 1);
     if (c < 0) begin $display("error: conversion 0 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_0 = %0d", c);
-    err = (c > 64) ? c - 64 : 64 - c;
+    // a missing conversion is a miss by the whole range
+    err = (c < 0) ? 127 : (c > 64) ? c - 64 : 64 - c;
     if (err > err_max) err_max = err;
     c = slot_code(1735.000, 3985.000, 2);
     if (c < 0) begin $display("error: conversion 1 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_1 = %0d", c);
-    err = (c > 60) ? c - 60 : 60 - c;
+    // a missing conversion is a miss by the whole range
+    err = (c < 0) ? 127 : (c > 60) ? c - 60 : 60 - c;
     if (err > err_max) err_max = err;
     c = slot_code(4115.000, 5485.000, 1);
     if (c < 0) begin $display("error: conversion 2 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_2 = %0d", c);
-    err = (c > 32) ? c - 32 : 32 - c;
+    // a missing conversion is a miss by the whole range
+    err = (c < 0) ? 127 : (c > 32) ? c - 32 : 32 - c;
     if (err > err_max) err_max = err;
     if (err > 2) pattern_errors = pattern_errors + 1;
     c = slot_code(4115.000, 5485.000, 2);
     if (c < 0) begin $display("error: conversion 3 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_3 = %0d", c);
-    err = (c > 4) ? c - 4 : 4 - c;
+    // a missing conversion is a miss by the whole range
+    err = (c < 0) ? 127 : (c > 4) ? c - 4 : 4 - c;
     if (err > err_max) err_max = err;
     if (err > 2) pattern_errors = pattern_errors + 1;
     c = slot_code(5615.000, 6945.000, 1);
     if (c < 0) begin $display("error: conversion 4 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_4 = %0d", c);
-    err = (c > 32) ? c - 32 : 32 - c;
+    // a missing conversion is a miss by the whole range
+    err = (c < 0) ? 127 : (c > 32) ? c - 32 : 32 - c;
     if (err > err_max) err_max = err;
     if (err > 2) pattern_errors = pattern_errors + 1;
     c = slot_code(5615.000, 6945.000, 2);
     if (c < 0) begin $display("error: conversion 5 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_5 = %0d", c);
-    err = (c > 0) ? c - 0 : 0 - c;
+    // a missing conversion is a miss by the whole range
+    err = (c < 0) ? 127 : (c > 0) ? c - 0 : 0 - c;
     if (err > err_max) err_max = err;
     if (err > 2) pattern_errors = pattern_errors + 1;
     $display("err_max = %0d", err_max);

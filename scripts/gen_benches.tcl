@@ -770,7 +770,8 @@ module model_transfer_tb;
         append text [format "    c = slot_code(%.3f, %.3f, %d);\n" $t0 $t1 $rise]
         append text "    if (c < 0) begin \$display(\"error: conversion $j gave no VALID within its slot\"); errors = errors + 1; end
     \$display(\"code_$j = %0d\", c);
-    err = (c > [expr {4 * $k}]) ? c - [expr {4 * $k}] : [expr {4 * $k}] - c;
+    // a missing conversion is a miss by the whole range
+    err = (c < 0) ? 127 : (c > [expr {4 * $k}]) ? c - [expr {4 * $k}] : [expr {4 * $k}] - c;
     if (err > err_max) err_max = err;
 "
         if {$in_pattern} {
