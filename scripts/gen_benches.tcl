@@ -226,12 +226,12 @@ proc transient {t_stop} {
 tran 0.5n [format %.1fn $t_stop] 0 2n"
 }
 
-proc control_head {tstop} {
+proc control_head {tstop {more_saves ""}} {
     return "
 .csparam vh={vdig/2}
 .control
 set num_threads=1
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VREF)
+save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VREF)$more_saves
 [transient $tstop]
 "
 }
@@ -535,8 +535,11 @@ proc demo {} {
         set t $t_end
     }
     set text [header "dewcim demo: wake-up, the zero frame and two conversions at typical"]
-    append text [supplies {}] [sources] [weights_ic 0xFFFF] [control_head [expr {$t + 10}]]
-    append text "meas tran t_ready when v(ready)=\$&vh rise=1
+    append text [supplies {}] [sources] [weights_ic 0xFFFF] \
+        [control_head [expr {$t + 10}] " v(xdut.vout) v(xdut.vcm) v(xdut.vbn) v(xdut.xbias.pg)"]
+    append text "* waveforms for the datasheet's wake-up plot (scripts/plot_wakeup.gp), in the run folder
+wrdata demo_wave.dat v(pd) v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vout) v(xdut.vcm) v(ready) v(valid)
+meas tran t_ready when v(ready)=\$&vh rise=1
 let t_ready_us = t_ready * 1e6
 echo \"t_ready_us = \$&t_ready_us\"
 "
