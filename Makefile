@@ -86,8 +86,31 @@ crossings: all
 	tclsh scripts/crossings_report.tcl extra/crossings.toml build/crossings "$(CROSSING_BENCHES)" \
 	  $(CROSSING_CORNERS) > doc/crossings.md
 
+# Logic benches, Icarus: the controller's reset test on dewcim_ctrl alone, and its self-checking
+# bench around the model. Each writes its log into SIGNOFF_DIR (build/ outside signoff) and
+# prints its figure; the figure carries the result, and the target fails only when the
+# simulation does not compile, run or reach its last line.
+IVERILOG ?= iverilog
+VVP ?= vvp
+SIM_DIR = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)
+CTRL_BENCH_SV := benches/ctrl_tb.sv model/dewcim_macro.sv rtl/dewcim_ctrl.sv
+
+ctrl-reset: benches/ctrl_reset_tb.sv rtl/dewcim_ctrl.sv
+	@mkdir -p $(SIM_DIR)
+	@$(IVERILOG) -g2012 -Wall -o $(SIM_DIR)/ctrl_reset.vvp $^
+	@set -o pipefail; $(VVP) -n $(SIM_DIR)/ctrl_reset.vvp | tee $(SIM_DIR)/ctrl_reset.log
+	@grep -q '^ctrl_reset: finished$$' $(SIM_DIR)/ctrl_reset.log \
+	  || { echo "ctrl-reset: the simulation did not reach its end"; exit 1; }
+
+ctrl-bench: $(CTRL_BENCH_SV)
+	@mkdir -p $(SIM_DIR)
+	@$(IVERILOG) -g2012 -Wall -o $(SIM_DIR)/ctrl_bench.vvp $^
+	@set -o pipefail; $(VVP) -n $(SIM_DIR)/ctrl_bench.vvp | tee $(SIM_DIR)/ctrl_bench.log
+	@grep -q '^ctrl_bench: finished$$' $(SIM_DIR)/ctrl_bench.log \
+	  || { echo "ctrl-bench: the simulation did not reach its end"; exit 1; }
+
 # Parts not built yet: each fails, so its rows stay on the pending list.
-model ctrl-bench ctrl-reset flow:
+model flow:
 	@echo "$@: not built yet"; exit 1
 
 clean:
