@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 
 CTRL_SV := rtl/dewcim_ctrl_cosim.sv rtl/dewcim_ctrl.sv
 
-.PHONY: all test own-tests demo crossings supply-sweep clean model ctrl-bench ctrl-reset flow layout plot
+.PHONY: all test own-tests demo crossings supply-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot
 
 all: build/dewcim_ctrl_cosim.so layout
 
@@ -86,6 +86,26 @@ crossings: all
 	tclsh scripts/crossings_report.tcl extra/crossings.toml build/crossings "$(CROSSING_BENCHES)" \
 	  $(CROSSING_CORNERS) > doc/crossings.md
 
+# The model's transfer bench with its typical defaults, without block simulations (fast).
+model: all
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/transfer.vvp benches/model_transfer_tb.sv model/dewcim_macro.sv rtl/dewcim_ctrl.sv
+	vvp -n build/model/transfer.vvp | grep -v '$$finish'
+
+# The model's transfer curve, INL and DNL at every corner, outside CI: each corner's parameters
+# from the model_params bench (block simulations), then PATTERNS patterns a k (fixed SEED).
+# Writes doc/linearity.md, build/linearity/CORNER.dat and doc/transfer_inl.png.
+LIN_CORNERS := tt ss_cold ff_hot sf fs
+PATTERNS ?= 200
+SEED ?= 1
+linearity: all
+	mkdir -p build/linearity
+	$(SIGNOFF) sim signoff/dewcim.toml model_params --corner $(shell echo $(LIN_CORNERS) | tr ' ' ,) \
+	  --samples 0 -j $(JOBS) --out build/linearity/params > build/linearity/params.log 2>&1 \
+	  || { cat build/linearity/params.log; exit 1; }
+	tclsh scripts/linearity.tcl build/linearity $(PATTERNS) $(SEED) $(LIN_CORNERS) > doc/linearity.md
+	gnuplot -e "dir='build/linearity'" scripts/plot_linearity.gp
+
 # Logic benches, Icarus: the controller's reset test on dewcim_ctrl alone, and its self-checking
 # bench around the model. Each writes its log into SIGNOFF_DIR (build/ outside signoff) and
 # prints its figure; the figure carries the result, and the target fails only when the
@@ -109,9 +129,10 @@ ctrl-bench: $(CTRL_BENCH_SV)
 	@grep -q '^ctrl_bench: finished$$' $(SIM_DIR)/ctrl_bench.log \
 	  || { echo "ctrl-bench: the simulation did not reach its end"; exit 1; }
 
-# Parts not built yet: each fails, so its rows stay on the pending list.
-model flow:
-	@echo "$@: not built yet"; exit 1
+# The controller through the stock OpenROAD flow (FLOW_HOME) on ihp-sg13g2, in $$SIGNOFF_DIR or
+# build/flow; prints violations, slacks, power and area as figures.
+flow:
+	tclsh flow/run_flow.tcl
 
 clean:
 	rm -rf build
