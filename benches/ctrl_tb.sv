@@ -186,9 +186,14 @@ module ctrl_tb;
   endtask
 
   // Code against 4 x popcount(W & A), within 1 count.
+  int n_codes = 0, worst_err = 0;  // codes checked against 4k, and the worst |code - 4k|
+
   task automatic check_code(input logic [15:0] act, input string what);
     int want = 4 * popcount(w_bench & act);
     int got  = int'(code);
+    n_codes++;
+    if (!$isunknown(code) && (got - want > worst_err || want - got > worst_err))
+      worst_err = got > want ? got - want : want - got;
     check(!$isunknown(code) && got >= want - 1 && got <= want + 1,
           $sformatf("%s: CODE %0d, expected %0d (W %h, A %h, model's W %h)", what, got, want,
                     w_bench, act, dut.w));
@@ -567,6 +572,8 @@ module ctrl_tb;
     case_dr7_pd(S_DEINT, 20, 1'b1, "dr7_pd_deint_clock_stopped");
     case_r3_ready;
     case_r3_back_to_back;
+    $display("ctrl_bench: %0d codes checked against 4 x popcount(W & A), worst difference %0d",
+             n_codes, worst_err);
     $display("failures = %0d", total_fails);
     $display("ctrl_bench: finished");
     $finish;

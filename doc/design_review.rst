@@ -33,12 +33,13 @@ design, and the last column names what shows it. The review state (doc/review.md
        a timeout the residue is hundreds of counts
      - serious
      - Switch L = 1 um, W = 8 um; RST held from PD through WAKE; a 32-clock reset after a timeout
-     - reset bench (R_on, 4-clock residue)
+     - reset bench (R_on, 4-clock residue); controller bench, case dr3_timeout (the 32-clock
+       reset after a timeout)
    * - DR4
      - Every frame: the SR latch still holds the last trip when DEINT starts, so every code is 0
      - serious
      - CLR = RST clears the latch; the controller ignores CMP for 2 DEINT clocks
-     - transfer; controller bench (not built yet)
+     - transfer; controller bench, case dr4_cmp_tripped
    * - DR5
      - ss_cold: an NMOS-input latch with its inputs at 0.4 V never regenerates
      - serious
@@ -48,13 +49,14 @@ design, and the last column names what shows it. The review state (doc/review.md
      - k = 0: a raw count one below the zero code wraps to 127
      - serious
      - CODE saturates at 0; a timed-out frame raises no VALID
-     - controller bench (not built yet)
+     - controller bench, cases dr6_below_zero (CODE at 0) and dr3_timeout (no VALID)
    * - DR7
      - PD mid-frame: the frame ends on a powered-down circuit and raises VALID on garbage, or
        freezes without a clock
      - serious
      - PD resets the controller asynchronously; an interrupted frame raises no VALID
-     - powerdown bench (PD entered in INT); controller bench (not built yet)
+     - powerdown bench (PD entered in INT); controller bench, cases dr7_pd_int_clock_running,
+       dr7_pd_int_clock_stopped, dr7_pd_deint_clock_running and dr7_pd_deint_clock_stopped
    * - DR8
      - Mismatch: an 8x leg of eight small devices alone is 0.71 %; sigma reads near 1.0 count
      - serious
@@ -77,7 +79,7 @@ design, and the last column names what shows it. The review state (doc/review.md
        and the next 40 ns reset leaves over 4 counts
      - serious
      - RST is asserted in IDLE too; it is low only in INT, DEINT and END
-     - controller bench with CONV low (not built yet)
+     - controller bench, case r1_conv_low
    * - R2
      - Supply bench ripples the zero frame too, so a clock-rate offset moves the zero and the
        k = 8 code together and the row reads 0
@@ -91,7 +93,7 @@ design, and the last column names what shows it. The review state (doc/review.md
      - serious
      - READY = awake and idle; weights are written only while it is high; CONV, VALID and the
        hold time of A are stated in the README's timing table
-     - transfer (writes wait for READY); controller bench (not built yet)
+     - transfer (writes wait for READY); controller bench, cases r3_ready and r3_back_to_back
    * - H1
      - CI: a clean-clone run took about 40 minutes on 8 cores, about 300 core-minutes at 3.3 to
        5.2 minutes per simulated microsecond of the whole macro, so a 2-core machine would pass

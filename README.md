@@ -68,8 +68,37 @@ and the six conversions).
 | Comparator kick on VOUT at a decision (H5) | 0.9 mV | 0.09 (ss_cold), 0.15 (tt), 0.19 (ff_hot), 0.17 (sf), 0.14 (fs) | all five | met |
 | Comparator threshold against VCM (H5) | 0.9 mV | 0.11 (ss_cold), 0.18 (tt), 0.06 (ff_hot), 0.13 (sf), 0.03 (fs) | all five | met |
 
-The model, the controller bench and the Icarus reset test are not built yet, so their rows fail
-and are listed in signoff/pending with everything else that is open.
+Rows not met or not built yet are listed in signoff/pending with the other open items.
+
+## Controller bench and reset test
+
+Both are Icarus benches (`iverilog -g2012`, version 13) with no analog corner, run once:
+`taskset -c 6 signoff sim signoff/dewcim.toml ctrl` and `... ctrl_reset`, about 1.6 s and 0.8 s.
+
+| row | figure | what it counts |
+|---|---|---|
+| ctrl_bench (`make ctrl-bench`, benches/ctrl_tb.sv) | failures = 0 | failed checks, 11 cases around the model dewcim_macro at its typical defaults |
+| ctrl_reset (`make ctrl-reset`, benches/ctrl_reset_tb.sv) | unknown_outputs = 0 | output ports at X or Z, 32 cases x 2 checks x 10 ports |
+
+The controller bench runs the design review's cases on the model, whose controller is the RTL
+itself: RST held through 1 ms in IDLE with CONV low (R1); CMP forced tripped from the last INT
+clock through the two ignored DEINT samples (DR4); CMP forced early so that raw is the zero code
+less 1, or 3, giving CODE 0, and raw at the zero code and one above it giving 0 and 1 (DR6); CMP
+forced low through DEINT, a timeout: 100 DEINT clocks, no VALID, CODE held, then a 32-clock RST
+and a right code, once with CONV low and once held high (DR3, DR6); PD raised in INT and in
+DEINT with the clock running and stopped: the controller in PD within 1 ns, before any clock
+edge, no VALID from the interrupted frame, then wake-up and right codes (DR7); weights written
+while READY is high used by the next conversion, a CONV pulse inside a frame ignored, and five
+back-to-back frames with CONV held high, one VALID each and READY low between them (R3). On every
+falling edge it also checks RST high exactly in PD, WAKE, RST and IDLE, READY high exactly in
+IDLE, VALID one clock wide in END, and CODE moving only with VALID. It checked 29 codes against
+4 x popcount(W & A), each within 1 count; all were exact. The reset test gives each case its own
+controller from the simulator's power-up X: the inputs at X, 0, 1, or X with RST_N and PD
+inactive, the clock running, X, stopped low or stopped high, and the reset by RST_N or by PD;
+every output is checked in reset before any clock edge and again 8 clocks after the release, with
+CONV and CMP still at the case's level. The planted fault tests/faults/code_clamp_lost.patch
+(the clamp of CODE at 0 left out) gives CODE 127 and 123 for raw at the zero code less 1 and at 3,
+and failures = 2.
 
 ## Use
 
@@ -180,7 +209,7 @@ failing item is on signoff/pending, the list of what is not met or not built yet
 | cells/ | the four analog blocks (dewcim_column is typed out by scripts/gen_column.tcl) |
 | top/ | the macro netlist and the controller's ngspice wrapper |
 | rtl/ | the controller and its d_cosim wrapper |
-| benches/ | ngspice decks and Tcl command benches; the whole-macro decks are typed out by scripts/gen_benches.tcl |
+| benches/ | ngspice decks, Tcl command benches and Icarus benches; the whole-macro decks are typed out by scripts/gen_benches.tcl |
 | scripts/ | generators, the column's layout and plot scripts, and the noise estimator |
 | sweep/ | the supply sweep's configuration and decks, typed out by scripts/gen_benches.tcl |
 | tests/ | tcltest suites; tests/cases holds their input decks, tests/faults the planted faults |
