@@ -11,8 +11,9 @@
 //   r1_conv_low      R1: 1 ms in IDLE with CONV low, RST held throughout, then right codes
 //   dr4_cmp_tripped  DR4: CMP forced tripped from the last INT clock through the 2 ignored
 //                    DEINT samples; the frame runs on and its code is right
-//   dr6_below_zero   DR6: CMP forced early, raw = zero - 1 and raw = 3 give CODE 0, raw = zero
-//                    gives 0 and raw = zero + 1 gives 1; the frame after each is right
+//   dr6_below_zero   DR6: CMP forced early, raw = zero - 1 and raw = 3 give CODE 0 (no wrap),
+//                    raw = zero gives 0 and raw = zero + 1 gives 1, each with its VALID; the
+//                    normal conversions after them are right
 //   dr3_timeout      DR3, DR6: CMP forced low through DEINT: 100 DEINT clocks, no VALID, CODE
 //                    held; the next RST is 32 clocks and its code right; the one after is 4
 //                    clocks; once with CONV low after the timeout, once with CONV held high
@@ -314,7 +315,8 @@ module ctrl_tb;
             $sformatf("CMP at the ignored samples %b %b, not held tripped", cmp_seen[0], cmp_seen[1]));
       tick;  // the first sample that counts
       check(state() == S_DEINT && cnt() == T_LAT + 1,
-            $sformatf("the frame ended on an ignored sample (state %0d, cnt %0d)", state(), cnt()));
+            $sformatf("DEINT did not run on past the ignored samples (state %0d, cnt %0d)",
+                      state(), cnt()));
       wait_valid(T_DEINT_MAX + 2, ok);
       check(ok, "no VALID after the tripped start");
       if (ok) check_code(act, "code with CMP tripped at DEINT entry");
