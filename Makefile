@@ -106,9 +106,28 @@ linearity: all
 	tclsh scripts/linearity.tcl build/linearity $(PATTERNS) $(SEED) $(LIN_CORNERS) > doc/linearity.md
 	gnuplot -e "dir='build/linearity'" scripts/plot_linearity.gp
 
-# Parts not built yet: each fails, so its rows stay on the pending list.
-ctrl-bench ctrl-reset:
-	@echo "$@: not built yet"; exit 1
+# Logic benches, Icarus: the controller's reset test on dewcim_ctrl alone, and its self-checking
+# bench around the model. Each writes its log into SIGNOFF_DIR (build/ outside signoff) and
+# prints its figure; the figure carries the result, and the target fails only when the
+# simulation does not compile, run or reach its last line.
+IVERILOG ?= iverilog
+VVP ?= vvp
+SIM_DIR = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)
+CTRL_BENCH_SV := benches/ctrl_tb.sv model/dewcim_macro.sv rtl/dewcim_ctrl.sv
+
+ctrl-reset: benches/ctrl_reset_tb.sv rtl/dewcim_ctrl.sv
+	@mkdir -p $(SIM_DIR)
+	@$(IVERILOG) -g2012 -Wall -o $(SIM_DIR)/ctrl_reset.vvp $^
+	@set -o pipefail; $(VVP) -n $(SIM_DIR)/ctrl_reset.vvp | tee $(SIM_DIR)/ctrl_reset.log
+	@grep -q '^ctrl_reset: finished$$' $(SIM_DIR)/ctrl_reset.log \
+	  || { echo "ctrl-reset: the simulation did not reach its end"; exit 1; }
+
+ctrl-bench: $(CTRL_BENCH_SV)
+	@mkdir -p $(SIM_DIR)
+	@$(IVERILOG) -g2012 -Wall -o $(SIM_DIR)/ctrl_bench.vvp $^
+	@set -o pipefail; $(VVP) -n $(SIM_DIR)/ctrl_bench.vvp | tee $(SIM_DIR)/ctrl_bench.log
+	@grep -q '^ctrl_bench: finished$$' $(SIM_DIR)/ctrl_bench.log \
+	  || { echo "ctrl-bench: the simulation did not reach its end"; exit 1; }
 
 # The controller through the stock OpenROAD flow (FLOW_HOME) on ihp-sg13g2, in $$SIGNOFF_DIR or
 # build/flow; prints violations, slacks, power and area as figures.
