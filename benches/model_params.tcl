@@ -11,8 +11,8 @@
 #                 neither, and Id into SUM from the bias block (four short transients, as the
 #                 error split does): iu_na = (I16 - Iped) / 16, iped_na, id_na.
 #   ramp.sp       bias + column + integrator + comparator, the macro's loads, clocked through
-#                 the kit's clock gate: a 10-clock reset; VOUT - VCM 5 clocks after the release
-#                 (v_inj_mv, the reset switch's injection with the OTA's offset); a 4-clock lift
+#                 the kit's clock gate: a 4-clock reset; VOUT - VCM 5 clocks after the release
+#                 (v_inj_mv, the reset switch's injection with the OTA's offset); a 3-clock lift
 #                 by the pedestal and 7 units; then a ramp down by the 8x leg against 6 units
 #                 (2 units net, 0.9 mV a clock) with the comparator deciding at every edge:
 #                 v_th_mv is the midpoint of VOUT - VCM at the last decision above and the first
@@ -179,35 +179,37 @@ echo \"id_na = \$&id_na\"
 }
 
 # Timeline (clock edges at 5 + 10 n ns, controls 0.5 ns after an edge as from the controller):
-#   0 - 105.5     reset (RST = CLR high)
-#   155           v_inj read, nothing steered into SUM
-#   165.5 - 205.5 lift: pedestal and units 0 to 6, about 14 mV; the OTA takes some 20 ns to
+#   0 - 45.5      reset (RST = CLR high), from an operating point in reset
+#   95            v_inj read, nothing steered into SUM
+#   105.5 - 135.5 lift: pedestal and units 0 to 6, about 11 mV; the OTA takes some 20 ns to
 #                 follow it, so VOUT is still rising when the ramp starts and the decisions
 #                 begin (the threshold is read at the decisions, whatever VOUT's path)
-#   215.5 -       ramp: units 1 to 6 and the 8x leg; CLKC from 225 ns (clock gate opened at
-#                 215.5 ns, taken while CLK is low) to 665 ns: decisions 0 to 44
+#   145.5 -       ramp: units 1 to 6 and the 8x leg; CLKC from 155 ns (clock gate opened at
+#                 145.5 ns, taken while CLK is low) to 445 ns: decisions 0 to 29. The time step
+#                 stays at 0.1 ns: capped at 1 ns, or at 2 ns with trap, the threshold read 3.8
+#                 and 11 mV at tt instead of 0.18 (a first, longer version of this deck)
 proc ramp_deck {includes title rip} {
     return "* dewcim model parameters: $title
 $includes
-[ramp_supplies $rip 215.5]
+[ramp_supplies $rip 145]
 * CLOCK, kit buffer and clock gate
 Vs_clk s_clk 0 pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
 xb_clk clk s_clk vdd vss sg13g2_buf_1
-Vs_gate s_gate0 0 pwl(0 0 215.5n 0 215.6n {vdig})
+Vs_gate s_gate0 0 pwl(0 0 145.5n 0 145.6n {vdig})
 Rs_gate s_gate0 gate 1k
 xcg clkc clk gate vdd vss sg13g2_lgcp_1
 
 * CONTROLS, 100 ps edges through 1 kOhm; RST through the kit's 4x buffer as in the macro
-Vs_rst s_rst0 0 pwl(0 {vdig} 105.5n {vdig} 105.6n 0)
+Vs_rst s_rst0 0 pwl(0 {vdig} 45.5n {vdig} 45.6n 0)
 Rs_rst s_rst0 s_rst 1k
 xb_rst rst s_rst vdd vss sg13g2_buf_4
-Vs_ped s_ped 0 pwl(0 0 165.5n 0 165.6n {vdig} 205.5n {vdig} 205.6n 0)
+Vs_ped s_ped 0 pwl(0 0 105.5n 0 105.6n {vdig} 135.5n {vdig} 135.6n 0)
 Rs_ped s_ped ped 1k
-Vs_deint s_deint 0 pwl(0 0 215.5n 0 215.6n {vdig})
+Vs_deint s_deint 0 pwl(0 0 145.5n 0 145.6n {vdig})
 Rs_deint s_deint deint 1k
-Vs_up s_up 0 pwl(0 0 165.5n 0 165.6n {vdig} 205.5n {vdig} 205.6n 0)
+Vs_up s_up 0 pwl(0 0 105.5n 0 105.6n {vdig} 135.5n {vdig} 135.6n 0)
 Rs_up s_up ae0 1k
-Vs_down s_down 0 pwl(0 0 165.5n 0 165.6n {vdig} 205.5n {vdig} 205.6n 0 215.5n 0 215.6n {vdig})
+Vs_down s_down 0 pwl(0 0 105.5n 0 105.6n {vdig} 135.5n {vdig} 135.6n 0 145.5n 0 145.6n {vdig})
 Rs_down s_down aed 1k
 Vs_low s_low 0 0
 Rs_low s_low low 1k
@@ -229,18 +231,18 @@ CW_CMP cmp vss 10f
 .control
 set num_threads=1
 save v(clkc) v(cmp) v(vout) v(vcm)
-tran 0.1n 670n
+tran 0.1n 450n
 let th = 0.5 * vlogic
 let x = v(vout) - v(vcm)
-meas tran x_inj find x at=155n
+meas tran x_inj find x at=95n
 let v_inj_mv = x_inj * 1e3
 echo \"v_inj_mv = \$&v_inj_mv\"
-* decisions 0 to 44 at the CLKC edges; x read at the edge, CMP 4.5 ns after it
-let xd = vector(45)
-let cd = vector(45)
-let td = vector(45)
+* decisions 0 to 29 at the CLKC edges; x read at the edge, CMP 4.5 ns after it
+let xd = vector(30)
+let cd = vector(30)
+let td = vector(30)
 let r = 1
-while r le 45
+while r le 30
   meas tran tedge when v(clkc)=\$&th rise=\$&r
   let n = r - 1
   let tread = tedge + 4.5e-9
@@ -252,13 +254,13 @@ while r le 45
   let r = r + 1
 end
 let t_first_ns = td\[0\] * 1e9
-if abs(t_first_ns - 225.1) gt 1
-  echo \"error: first CLKC edge at \$&t_first_ns ns, expected near 225 ns\"
+if abs(t_first_ns - 155.1) gt 1
+  echo \"error: first CLKC edge at \$&t_first_ns ns, expected near 155 ns\"
   quit 1
 end
 let ntrip = -1
 let n = 0
-while n le 44
+while n le 29
   if ntrip lt 0
     if cd\[n\] gt 0.5
       let ntrip = n
