@@ -39,7 +39,7 @@ proc run_ngspice {dir deck {check_status 1}} {
     }
     set text [read_file [file join $dir $log]]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y|simulation interrupted|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error\y|simulation interrupted|singular matrix|timestep too small|failed to load} $line]} {
             fail "ngspice reports \"[string trim $line]\" in $dir/$log"
         }
     }

@@ -36,8 +36,16 @@ proc agree_counts {model transistors} {
 # the macro's netlists (with the project's root written over $ROOT, as signoff does for decks).
 proc transfer_deck {root dir includes} {
     foreach name {dewcim_macro dewcim_ctrl_io} {
-        set text [string map [list {$ROOT} $root] [read_file [file join $root top $name.spice]]]
-        write_file [file join $dir $name.spice] $text
+        set text [read_file [file join $root top $name.spice]]
+        # the macro includes the controller's netlist: the run folder's copy of it
+        set text [string map [list {$ROOT/top/dewcim_ctrl_io.spice} \
+            [file join $dir dewcim_ctrl_io.spice]] $text]
+        write_file [file join $dir $name.spice] [string map [list {$ROOT} $root] $text]
+    }
+    if {[string first {$ROOT} [read_file [file join $dir dewcim_ctrl_io.spice]]] >= 0
+            || [string first [file join $dir dewcim_ctrl_io.spice] \
+                [read_file [file join $dir dewcim_macro.spice]]] < 0} {
+        fail "the macro's netlists were not copied as expected"
     }
     set macro_include ".include \$ROOT/top/dewcim_macro.spice"
     set text [read_file [file join $root benches transfer.sp]]

@@ -73,12 +73,13 @@ taken on moving currents, which DR2 forbids. A weaker assist halved the drift an
 it. The assist has to end near the final value (a replica, or a shorter and stronger pulse with
 a clamp). These assists were replaced; the entry below follows the work.
 
-## Supply ripple shifts the k = 8 code by 2 counts (whole macro, ss_cold and sf; open)
+## Supply ripple shifts the k = 8 code by 2 counts (whole macro, ss_cold and sf; closed, see H2 below)
 The supply bench's 40 mV square ripple at the clock rate, started after the zero frame, moved the
 k = 8 code by 2 counts at ss_cold and sf (1 at tt and fs, 0 at ff_hot), against 1. The
 integrator's PSRR is only 30 dB at 1 MHz (25 dB at ff_hot), and at the clock rate the ripple
 reaches VOUT and the bias lines in step with each comparator decision, so it acts as an offset
-that the clean zero code does not hold. No fix is in yet; the row is on the pending list.
+that the clean zero code does not hold. The path and its fix are in the entry on the input
+pairs' wells below; the row is met at every corner.
 
 ## Code bits read as zero (benches)
 The first whole-macro runs printed codes with random low bits missing: the control block summed
@@ -298,3 +299,33 @@ whole-macro decks give whole codes. Block benches at ff_hot under ripple are sti
 The reset release's share: in the frame bench at ss_cold with the ripple on VDD alone, which
 moves RST's swing, VOUT - VCM at the decisions moved 0.18 mV (0.05 count); it was not
 separated at other phases or corners.
+
+## Sparse solver 13 times slower at ss_cold (whole macro, ss_cold; CI time)
+The transfer bench at ss_cold took 36 minutes in a whole CI run, twice as long as at the other
+corners. A 2.5 us piece of its deck took 497 s at ss_cold and 240 s at tt with the same number of
+time points (17722 and 17417) and Newton iterations; ngspice's statistics put the difference in
+the matrix factorisation, 226 s against 18 s. At -40 C the devices' off conductances fall under
+the default pivot threshold (pivtol 1e-13), and the solver's pivot search and fill-in grow. With
+pivtol = 1e-20 the same piece took 272 s, factorisation 24.5 s, with the same iterations and
+time points. It is set for every run in signoff/dewcim.toml. KLU instead of the sparse solver
+failed the operating point (timestep too small); trtol = 10 changed nothing; pivrel = 1e-5 was
+slower and was stopped.
+
+## Comparator threshold depends on the time step (model_params bench, tt)
+The model_params ramp, with the comparator deciding on the integrator's own VOUT, read the
+threshold as 0.18 mV at a 0.1 ns step, 3.8 mV with the step capped at 1 ns and 11 mV with trap
+and a 2 ns cap. The whole-macro benches run at the 2 ns cap: there the comparator's effective
+threshold is further from the circuit's, but the offset is the same in the zero frame and in
+every conversion and the zero subtraction removes it (the transfer codes were compared at both
+settings at tt, ss_cold and ff_hot and were equal). The model's parameter run keeps 0.1 ns. The
+model is compared with the whole macro at the 2 ns cap, so agreement within 1 count rests on the
+zero subtraction as the macro's codes do.
+
+## The model bench's macro ran without its controller (model bench, tt)
+The model bench's first transistor run copied the macro's netlists with the project's root
+written over $ROOT, but the macro's include of the controller's netlist still named the
+original file, whose d_cosim line kept $ROOT. ngspice printed that d_cosim failed to load its
+library and went on with the controller's outputs held; the deck's READY check at the first
+write stopped the run after 15 minutes. The copy now includes the run folder's own controller
+netlist, the bench checks both copies, and the command benches fail on any "failed to load"
+line.
