@@ -206,3 +206,44 @@ design, and the last column names what shows it. The review state (doc/review.md
        at ff, -40 C, 1.32 V)
      - mismatch bench, 50 samples; error-split bench at the crossings
 
+   * - M1
+     - Model parameters, tt: the comparator's threshold read from the ramp deck moves with the
+       time step (0.18 mV at 0.1 ns, 3.8 mV capped at 1 ns, 11 mV with trap at a 2 ns cap), so a
+       threshold taken at the whole-macro benches' step would not be the circuit's
+     - moderate
+     - The parameter ramp runs at 0.1 ns; the whole-macro codes rest on the zero subtraction,
+       which removes a threshold common to the zero frame and the conversion
+     - model_params bench (v_th_mv at every corner); model bench (model_agree row)
+   * - M2
+     - CI, ss_cold: every whole-macro run took about twice as long as at the other corners; the
+       sparse solver's factorisation took 226 s against 18 s at tt on the same 2.5 us piece
+     - serious
+     - pivtol = 1e-20 for every run: 272 s instead of 497 s, with the same iterations and time
+       points
+     - the CI log's run times; README's 8-core and 2-core times
+   * - M3
+     - Macro power at 100 MHz: the controller draws 368 uW by OpenROAD's vectorless estimate
+       (300 uW with no input activity: clock tree and flip-flop clock pins), six times the
+       analog part's 61 uW; the power row counts analog power only, so a user who budgets by it
+       is 0.4 mW short
+     - moderate
+     - None in the circuit (gating the controller's clock in IDLE is not built); the datasheet
+       states the logic's power beside the analog power
+     - flow bench (power_uw), power bench
+   * - M4
+     - Model bench, tt: its transistor run copied the macro's netlist but left the controller's
+       d_cosim library path unresolved; ngspice ran on with the controller's outputs held and
+       only the deck's READY check stopped it
+     - serious
+     - The copy includes its own controller netlist and is checked; command benches fail on a
+       "failed to load" line
+     - model bench (model_agree row)
+   * - M5
+     - Model, supply coupling: the ripple's threshold shift at the clock rate is below the
+       parameter ramp's resolution (one ramp step is 0.9 mV, so c_sup is known to about 0.01
+       mV per mV), so the model cannot predict the supply row's 1-count shifts, which come from
+       where the threshold sits within a count
+     - minor
+     - None: the supply row is judged on the transistors; the model's c_sup is printed with the
+       other parameters
+     - model_params bench (c_sup at every corner)
