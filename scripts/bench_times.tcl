@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Prints each simulation run's wall time under a sign-off output folder and, for transient decks,
+# Prints each simulation run's wall time under a sign-off output folder (decks and command
+# benches) and, for transient decks,
 # the minutes per simulated microsecond. Usage: tclsh scripts/bench_times.tcl FOLDER
 
 namespace eval bench_times {}
@@ -28,10 +29,15 @@ proc bench_times::collect {root} {
     while {[llength $folders]} {
         set folders [lassign $folders folder]
         foreach sub [lsort [glob -nocomplain -types d -directory $folder *]] { lappend folders $sub }
+        # a deck's run (run.log) or a command bench's (command.log), each beside its .cmd file
         set cmd [file join $folder run.log.cmd]
-        if {![file exists $cmd]} continue
         set log [file join $folder run.log]
-        if {![file exists $log]} { error "run in $folder has no run.log" }
+        if {![file exists $cmd]} {
+            set cmd [file join $folder command.log.cmd]
+            set log [file join $folder command.log]
+            if {![file exists $cmd]} continue
+        }
+        if {![file exists $log]} { error "run in $folder has no [file tail $log]" }
         set wall [expr {[file mtime $log] - [file mtime $cmd]}]
         set deck [file join $folder run.sp]
         set sim [expr {[file exists $deck] ? [tstop_us $deck] : ""}]

@@ -31,6 +31,26 @@ test min-per-us {1200 s over 4 us is 5 min/us; a deck without tran gives wall on
     bench_times::report [bench_times::collect $dir]
 } -match regexp -result {noise\s+tt\s+30 s\ntransfer\s+tt\s+1200 s\s+4.00 us\s+5.00 min/us\ntotal simulation wall time 20.5 core-minutes over 2 runs}
 
+test command-bench-counted {a command bench's run counts by its command.log, without min/us} -body {
+    set dir [makeDirectory cmdruns]
+    set run [file join $dir spec model tt]
+    file mkdir $run
+    set f [open [file join $run command.log.cmd] w]; puts $f "tclsh benches/model.tcl"; close $f
+    set f [open [file join $run command.log] w]; puts $f "agree_counts = 1"; close $f
+    file mtime [file join $run command.log.cmd] 1000000
+    file mtime [file join $run command.log] 1000900
+    make_run [file join $dir spec transfer tt] "* t\ntran 0.5n 4000n" 1200
+    bench_times::report [bench_times::collect $dir]
+} -match regexp -result {model\s+tt\s+900 s\ntransfer\s+tt\s+1200 s\s+4.00 us\s+5.00 min/us\ntotal simulation wall time 35.0 core-minutes over 2 runs}
+
+test command-missing-log-fails {a command bench without its log is an error} -body {
+    set dir [makeDirectory cmdbroken]
+    set run [file join $dir spec noise tt]
+    file mkdir $run
+    set f [open [file join $run command.log.cmd] w]; puts $f "tclsh benches/noise.tcl"; close $f
+    bench_times::collect $dir
+} -returnCodes error -match glob -result {*has no command.log}
+
 test no-runs-fails {an empty folder is an error, not an empty report} -body {
     bench_times::collect [makeDirectory empty]
 } -returnCodes error -match glob -result {no simulation run*}
