@@ -75,7 +75,19 @@ LINEARITY
 The controller (rtl/dewcim_ctrl.sv) goes through the kit's stock OpenROAD flow on
 sg13g2_stdcell by `make flow` (flow/): 100 MHz, slow and fast corners with a 5 % derate.
 
-FLOW_TABLE
+| figure | value | source |
+|---|---|---|
+| routing violations (detailed route, antenna nets, KLayout rule markers) | 0 | flow bench (flow row) |
+| worst setup slack, slow and fast corners, 5 % derate | 5.159 ns (slow; fast 6.705) | flow bench |
+| worst hold slack | 0.135 ns (fast; slow 0.324) | flow bench |
+| cell area after routing | 4647 um² (42 flip-flops) | flow bench |
+| power at typical, 100 MHz | 368 uW, vectorless (conv and cmp 0.1 transitions a clock); 300 uW of it with no input activity at all (clock tree and clock pins) | flow bench, OpenROAD |
+
+The logic's power is six times the analog part's: a system budget for the macro must add it to
+the power row, which counts VDDA alone (the specification's row). Gating the controller's clock
+in IDLE would remove most of it and is not built. The platform deck's whole-layout density rules
+give 15 markers that are not counted as violations: they are left to the fill of the chip the
+controller goes into.
 
 ## Plots
 
