@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 
 CTRL_SV := rtl/dewcim_ctrl_cosim.sv rtl/dewcim_ctrl.sv
 
-.PHONY: all test own-tests demo crossings supply-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot
+.PHONY: all test own-tests demo plot-wakeup plot-noise crossings supply-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot
 
 all: build/dewcim_ctrl_cosim.so layout
 
@@ -70,7 +70,19 @@ supply-sweep: all
 
 # One whole-macro run at typical: wake-up, the zero frame and two conversions.
 demo: all
-	$(SIGNOFF) sim extra/demo.toml demo --corner tt --samples 0
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim extra/demo.toml demo --corner tt --samples 0 --out build/demo; \
+	echo "demo wall time: $$(( $$(date +%s) - start )) s"
+
+# The datasheet's wake-up and noise plots (gnuplot from Debian's packages, not used by CI): the
+# demo's waveforms, and the noise bench at ss_cold's process and supply at 85 C (its worst row).
+plot-wakeup: demo
+	gnuplot -e "wave='build/demo/spec/demo/tt/demo_wave.dat'" scripts/plot_wakeup.gp
+
+plot-noise: all
+	$(SIGNOFF) sim signoff/dewcim.toml noise --corner ss_cold --out build/plot-noise
+	gnuplot -e "data='build/plot-noise/spec/noise/ss_cold_temp_85/noise.dat'; corner='ss process and 1.08 V, 85 C'" \
+	  scripts/plot_noise.gp
 
 # Each block's shortest bench at the corner crossings, once, outside CI; writes doc/crossings.md.
 CROSSING_CORNERS := ss_cold_hv ss_hot_lv ff_hot_lv ff_cold_hv ss_cold_bcs ff_hot_wcs sf_cold_lv fs_cold_lv

@@ -2,7 +2,7 @@
 # from build/linearity/CORNER.dat (scripts/linearity.tcl, make linearity).
 # Run: gnuplot -e "dir='build/linearity'" scripts/plot_linearity.gp
 if (!exists("dir")) dir = 'build/linearity'
-set terminal pngcairo size 900,360 font ",10"
+set terminal pngcairo size 900,360 font ",10" noenhanced
 set output 'doc/transfer_inl.png'
 set multiplot layout 1,2 title "dewcim transfer from the model (make linearity), mean code over random patterns"
 corners = "tt ss_cold ff_hot sf fs"

@@ -4,7 +4,7 @@
 # Run: gnuplot -e "wave='PATH/demo_wave.dat'" scripts/plot_wakeup.gp
 # Columns (ngspice wrdata, time before each vector): pd, VBN, PG, VOUT, VCM, READY, VALID.
 if (!exists("wave")) wave = 'demo_wave.dat'
-set terminal pngcairo size 900,420 font ",10"
+set terminal pngcairo size 900,420 font ",10" noenhanced
 set output 'doc/wakeup.png'
 set multiplot layout 2,1 title "dewcim wake-up at typical (make demo: transistors, extracted column)"
 set grid
@@ -22,5 +22,6 @@ plot wave using ($1*1e6):2 with lines title "PD", \
 set format x "%g"
 set xlabel "time (us)"
 set ylabel "VOUT - VCM (mV)"
+set key right bottom
 plot wave using ($7*1e6):(($8-$10)*1e3) with lines lc rgb "black" title "VOUT - VCM"
 unset multiplot

@@ -35,40 +35,93 @@ ASSIST─► │ DUMP buffer  │───IBO───────────�
 
 ## Results
 
-The weight column is drawn, and signoff/dewcim.toml simulates its extraction in every bench;
-bias, integrator and comparator are still schematics. Figures marked "extracted" come from runs
-on the extracted column; the others are from the schematic, taken before the column was drawn.
-All were simulated with ngspice by `signoff sim`, one bench and corner at a time; the log of
-`make test` holds the same runs for every corner. On the schematic, transfer codes at tt were
-read from the transfer bench's waveforms (raw counts 8, 72, 68, 40, 12, 40, 8 for the zero frame
-and the six conversions).
+Every figure below is from one CI run, `bash .ci/run` on a clean clone of commit b5c8957 on 8
+cores (`signoff run` of both configurations; its spec/table.md and spec/values.csv hold each
+corner's value), and the verdict of both configurations was SIGNOFF PASS. Sources: "extracted"
+is the whole macro, or the column bench, with the weight column's Magic extraction (capacitance
+only) and the bias, integrator and comparator blocks as schematics with estimated wire loads
+between blocks (signoff prints these as "met on the schematic", since three of the four blocks
+are schematics); "schematic" is block benches without the column's layout; "model" is the
+timed real-number model with that corner's parameters from block simulations; "logic" is the
+controller's RTL in Icarus; "flow" is OpenROAD on the routed controller. doc/datasheet.md gives
+every corner's value.
 
-| row (specification) | limit | figure | corners run | state |
+| row (the specification's) | limit | worst figure, where | all corners | source |
 |---|---|---|---|---|
-| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | extracted: 0 (tt, codes 64, 60, 32, 4, 32, 0); schematic: 0 (tt), 1 (ss_cold), 2 (ff_hot), 1 (sf), 1 (fs) | tt extracted, all five on the schematic | met; the other corners are not run on the extracted column yet |
-| Memory pattern and complement | 0 errors | 0 | all five | met |
-| Mismatch, k = 16 gain error sigma | 1.0 count | 0.47 count (50 samples) | tt | met |
-| Supply, k = 8 shift under 40 mV ripple | 1 count | 0 (tt), 0 (ss_cold), 1 (ff_hot), 0 (sf), 0 (fs), from the sweep's clock-rate case; every phase and rate in doc/supply-sweep.md, worst 1 | all five | met |
-| Noise at 85 C, from .noise | 0.1 count | 0.095 (ff_hot) after the supply-ripple changes; before them 0.083 (tt), 0.081 (ss_cold), 0.094 (ff_hot), 0.079 (sf), 0.089 (fs) | ff_hot rerun | met |
-| Power-down current, ff_hot | 200 nA | 127.6 nA with the preamplifier (173 nA in an earlier run) | ff_hot | met |
-| Power-down retention | 0 bits | 0 | ff_hot | met |
-| Wake-up to a valid k = 16 code | 3 us | 2.64 (ss_cold) after the supply-ripple changes; before them 2.56 (tt), 2.51 (ss_cold), 2.59 (ff_hot), 2.56 (sf), 2.58 (fs) | ss_cold rerun | met |
-| Analog power, back-to-back full scale | 100 uW | 48.8 uW | tt | met |
-| Integrator PSRR at 1 MHz (stretch) | 40 dB | 28.2 dB (tt) after the supply-ripple changes; before them 29.6 dB (tt), 24.5 dB (ff_hot) | tt rerun | missed (stretch, gates nothing) |
-| OTA phase margin in the reset loop | 60 deg | 76.4 (ss_cold) with the OTA's tail decoupled and the comparator's 65 fF; before them 65.5 (tt), 62.2 (ss_cold), 67.4 (ff_hot), 64.5 (sf), 66.4 (fs) | ss_cold rerun | met |
-| Reset switch R_on (DR3) | 5 kOhm | 0.71 kOhm at ss_cold | all five | met |
-| Branch charge per frame (DR1) | 0.16 fC | extracted: 0.129 fC at ff_hot, 0.035 (ss_cold), 0.057 (tt), 0.048 (sf), 0.064 (fs) | all five | met (signoff/dewcim_column.toml) |
-| Comparator at 0.25 count on the integrator's own VOUT (DR5) | decides, 3 ns | decides both ways; 2.58 ns at ss_cold, 1.05 to 1.60 elsewhere | all five | met |
-| Bias start-up into 0.2 % bands (DR2) | 1.025 us | extracted column, schematic bias: 0.716 (tt), 0.706 (ss_cold), 0.686 (ff_hot), 0.686 (sf), 0.733 (fs) | all five | met |
-| Start-up loop phase margin, ASSIST high (DR2b) | 60 deg | extracted column: 71.7 (tt), 65.6 (ss_cold), 65.5 (ff_hot), 72.2 (sf), 71.3 (fs) | all five | met |
-| DUMP buffer phase margin | 60 deg | 73 (ff_hot), 84 (tt), 105 (ss_cold), 88 (sf), 80 (fs) | all five | met |
-| Unit-sum gain error at k = 16, DC (H3) | 0.25 count | 0.165 (ff_hot), 0.12 (tt), 0.05 (ss_cold), 0.14 (sf), 0.11 (fs) | all five | met |
-| Zero conversion, frame to frame (H4) | 0.1 count | 0.017 at ff_hot, 0.003 or less elsewhere | all five | met |
-| Zero conversion across 1.08 to 1.32 V (H4) | 0.25 count | 0.117 (ff_hot), 0.012 (tt), 0.100 (ss_cold), 0.002 (sf), 0.029 (fs) | all five | met |
-| Comparator kick on VOUT at a decision (H5) | 0.9 mV | 0.09 (ss_cold), 0.15 (tt), 0.19 (ff_hot), 0.17 (sf), 0.14 (fs) | all five | met |
-| Comparator threshold against VCM (H5) | 0.9 mV | 0.11 (ss_cold), 0.18 (tt), 0.06 (ff_hot), 0.13 (sf), 0.03 (fs) | all five | met |
+| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 1 (fs) | 0 at tt, ss_cold, ff_hot, sf | extracted |
+| Main function at typical | 2 counts | 0 (tt; codes 64, 60, 32, 4, 32, 0) | | extracted |
+| Memory pattern and its complement | 0 conversions | 0 | all five | extracted |
+| Mismatch, k = 16 gain-error sigma | 1.0 count | 0.477 (50 samples, tt) | | schematic |
+| Supply, k = 8 shift, 40 mV clock-rate ripple | 1 count | 1 (ss_cold, sf, fs) | 0 at tt, ff_hot | extracted |
+| Noise at 85 C, from .noise | 0.1 count | 0.082 (ss_cold's process) | 0.075 to 0.079 | schematic (estimate) |
+| Power-down current, ff_hot | 200 nA | 131.9 nA | | extracted |
+| Power-down retention | 0 bits | 0 | | extracted |
+| Wake-up to a valid k = 16 code | 3 us | 2.635 (ff_hot) | 2.596 to 2.625 | extracted |
+| Analog power, back-to-back full scale, tt | 100 uW | 61.5 uW | | extracted |
+| Integrator PSRR at 1 MHz (stretch) | 40 dB | 9.8 dB (ff_hot), missed | 10.5 to 11.8 | schematic |
+| OTA phase margin, reset loop | 60 deg | 68.2 (ss_cold) | 69.4 to 71.4 | schematic |
+| Model against transistors, tt | 1 count | 1 (model 63 at k = 16, transistors 64; the rest equal) | | model and extracted |
+| Controller bench around the model | 0 failures | 0 (11 cases) | | logic |
+| Icarus reset test | 0 unknown outputs | 0 (32 cases) | | logic |
+| Stock flow: violations, setup and hold slack | 0; 0 ns; 0 ns | 0; 5.159 ns (slow); 0.135 ns (fast) | | flow |
 
-Rows not met or not built yet are listed in signoff/pending with the other open items.
+The project's own rows, from the design review (doc/design_review.rst, doc/review.md), all met:
+
+| row | limit | worst figure, where | source |
+|---|---|---|---|
+| reset_ron, reset_residue (DR3) | 5 kOhm; 0.25 count | 0.738 kOhm (sf); 0.0105 count (ff_hot) | schematic |
+| branch_charge (DR1) | 0.16 fC | 0.042 fC (sf) | extracted |
+| comparator_trip, _hold, _release, _time (DR5) | decides; 3 ns | decides both ways at every corner; 2.56 ns (ss_cold) | extracted column as the source impedance |
+| comparator_kick, comparator_threshold (H5) | 0.9 mV | 0.182 mV (ff_hot); 0.186 mV | same |
+| supply_half_rate (H2, worst of the supply sweep) | 1 count | 1 (ss_cold) | extracted |
+| memory (write and read through each branch) | 0 bits | 0 | extracted |
+| bias_startup (DR2) | 1.025 us | 0.732 us (fs) | extracted |
+| dump_stability, assist_stability | 60 deg | 72.6 deg (ff_hot); 65.5 deg (ff_hot) | extracted |
+| unit_gain, zero_frame_drift, zero_supply_drift (H3, H4) | 0.25; 0.1; 0.25 count | 0.165 (ff_hot); 0.048 (ff_hot); 0.107 (ss_cold) | extracted |
+| model_transfer (model on the transfer events) | 2 counts | 1 (tt, sf) | model |
+
+The planted faults were each caught in the same run: the reset switch at minimum length
+(zero_supply_drift 0.34 to 0.79 count), the de-integration leg copy at L = 10 um (model_transfer
+4 to 7 counts), the clamp of CODE at 0 left out (2 controller-bench failures), and the layout slip
+in the drawing script (netgen LVS mismatch in signoff/dewcim_column.toml).
+
+Open items are in signoff/pending: the crossings that miss (doc/crossings.md), the CI time, and
+the kit-rule script that signoff's DRC stands for. The PSRR stretch row is missed (about 10 dB):
+it is printed and gates nothing; the supply row, which it stands behind, is met.
+
+CI_TIME_TEXT
+
+## Model
+
+model/dewcim_macro.sv is a timed real-number model of the macro in SystemVerilog (Icarus,
+`iverilog -g2012`): the same pins and timing, the controller's RTL inside, and the analog part
+as its equations (VOUT - VCM advanced in closed form between events): charge on Cf from
+k·Iu + Iped over 32 clocks, the reset switch's injection, the 8·Iu de-integration, a comparator
+with its effective threshold and decision time, each bias line's settling after PD, a
+clock-rate supply ripple as an offset at the decisions, and one seeded noise draw a frame.
+Each parameter has its name, unit and the block simulation of benches/model_params.tcl that
+gives it:
+
+| parameter | unit | block simulation (at the corner, the column extracted) |
+|---|---|---|
+| iu_na, iped_na, id_na | nA | bias + column + integrator in reset, DC: currents out of SUM at k = 16 and the pedestal alone, Id into SUM |
+| v_inj_mv | mV | VOUT - VCM five clocks after a sharp reset release |
+| v_th_mv, t_cmp_ns | mV, ns | a 0.9 mV-a-clock ramp of VOUT through VCM with the comparator clocked by the kit's clock gate |
+| c_sup | mV/mV | the same ramp under the supply bench's ripple, threshold shift per mV peak to peak |
+| t_set_u_us, t_set_d_us | us | the bias bench (VBN and PG into their 0.2 % bands after PD) |
+| noise_counts, cf_pf | count, pF | the noise bench (.noise estimate at full scale, Cf from its AC run) |
+
+- `model_params` (every corner) prints the parameters and runs the model on the transfer deck's
+  own events (benches/model_transfer_tb.sv, typed out by scripts/gen_benches.tcl from the same
+  event lists); its row model_transfer holds the model's transfer error to the transfer row's
+  2 counts.
+- `model` (tt) makes the same parameters, runs the model and the transfer deck on transistors
+  (6.955 us of the whole macro) and prints agree_counts, the largest code difference (row
+  model_agree, 1 count).
+- `make model` runs the model's transfer bench at its built-in typical parameters in a second.
+- `make linearity` takes each corner's parameters from `signoff sim signoff/dewcim.toml
+  model_params` and runs every k from 0 to 16 over 200 random weight and activation patterns each
+  (seed 1, the model's noise on); doc/linearity.md and doc/transfer_inl.png hold the result.
 
 ## Controller bench and reset test
 
@@ -185,22 +238,30 @@ left to the macro's fill.
 ## Commands
 
 ```
-make demo    # one whole-macro conversion sequence at typical; prints its codes
-make supply-sweep  # supply ripple at each phase and rate, every corner; writes doc/supply-sweep.md
-make test    # own tests, then `signoff run` on both configurations, then the pending list
+make              # the controller's ngspice library and the column's layout, into build/
+make test         # own tests (tcltest), then `signoff run` on both configurations, the pending
+                  # list and each run's wall time; this is what .ci/run calls
+make demo         # wake-up, the zero frame and a k = 16 and a k = 8 conversion at typical
+make model        # the model's transfer bench at its typical defaults (a second)
+make ctrl-bench   # the controller's self-checking bench around the model (Icarus)
+make ctrl-reset   # the Icarus reset test of the controller
+make flow         # the controller through the stock OpenROAD flow (about 90 s on one core)
+make linearity    # the model over every k and 200 patterns a k at every corner: doc/linearity.md
+make supply-sweep # supply ripple at each phase and rate, every corner: doc/supply-sweep.md
+make crossings    # each block's shortest bench at the corner crossings: doc/crossings.md
+make plot         # doc/column_layout.png from the drawn column, with KLayout
 ```
 
-`make demo` takes about 15 to 30 minutes, because a run of the whole macro costs 2 to 4 minutes of
-one core per simulated microsecond; `make test` runs every bench at every corner and took 39 minutes
-on 8 cores (the test log prints each run's wall time and minutes per simulated
-microsecond).
+DEMO_TEXT
 
 `make` builds the controller's library (build/dewcim_ctrl_cosim.so) with `ngspice vlnggen`, and
 the column's layout (build/dewcim_column.gds, with the Magic views in build/mag) with Magic.
-`make plot` draws doc/column_layout.png from it with KLayout.
 The sign-off needs the `signoff` command, a tool this project uses and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every
-failing item is on signoff/pending, the list of what is not met or not built yet.
+failing item is on signoff/pending, the list of what is not met or not built yet. The model and
+the controller's benches need Icarus Verilog (`iverilog`, `vvp`), the flow OpenROAD-flow-scripts
+under FLOW_HOME (default /opt/orfs/flow), and the plots gnuplot (Debian's gnuplot-nox), which
+CI does not use.
 
 ## Files
 
@@ -209,10 +270,12 @@ failing item is on signoff/pending, the list of what is not met or not built yet
 | cells/ | the four analog blocks (dewcim_column is typed out by scripts/gen_column.tcl) |
 | top/ | the macro netlist and the controller's ngspice wrapper |
 | rtl/ | the controller and its d_cosim wrapper |
-| benches/ | ngspice decks, Tcl command benches and Icarus benches; the whole-macro decks are typed out by scripts/gen_benches.tcl |
-| scripts/ | generators, the column's layout and plot scripts, and the noise estimator |
+| benches/ | ngspice decks, Tcl command benches and Icarus benches; the whole-macro decks and the model's transfer bench are typed out by scripts/gen_benches.tcl |
+| model/ | the timed real-number model of the macro |
+| extra/ | configurations outside CI: the crossings' corners (crossings.toml) and the demo (demo.toml) |
+| scripts/ | generators, the column's layout script, the noise estimator, the supply sweep, crossings and linearity reports, bench times, and the plot scripts (gnuplot, KLayout) |
 | sweep/ | the supply sweep's configuration and decks, typed out by scripts/gen_benches.tcl |
 | tests/ | tcltest suites; tests/cases holds their input decks, tests/faults the planted faults |
 | flow/ | the stock OpenROAD flow's configuration, constraints, driver and figure reader |
 | signoff/ | the locked rows, the configurations (the macro, and the drawn column alone) and the pending list |
-| doc/ | design review record, review state, design failures |
+| doc/ | datasheet, design review record, review state, design failures, crossings, supply sweep, linearity, and the plots |

@@ -15,7 +15,7 @@ wire loads between blocks; "schematic" means every block is a schematic; "model"
 timed real-number model (model/dewcim_macro.sv) with parameters from block simulations at that
 corner; "flow" means OpenROAD on the routed controller. Each figure names its bench; all rows
 come from one CI run, `signoff run signoff/dewcim.toml` in `bash .ci/run` on a clean clone
-(RUN_NAME), whose spec/table.md and spec/values.csv hold every value.
+of commit b5c8957 on 8 cores, whose verdicts were SIGNOFF PASS for both configurations, whose spec/table.md and spec/values.csv hold every value.
 
 ## Pins
 
@@ -51,7 +51,59 @@ PD acts at once, with or without a clock; an interrupted frame raises no VALID.
 | conversion time | 4 + 32 + (raw count, 4k + about 8) + 1 clocks: about 1.09 us at k = 16 |
 | wake-up | about 2.6 us from PD's release to a valid k = 16 code (row below) |
 
-ROWS_TABLE
+## Specification rows
+
+Each row of the specification with its limit, its value at each corner (tt 1.2 V 27 C; ss_cold
+1.08 V -40 C with wcs passives; ff_hot 1.32 V 85 C with bcs passives; sf and fs 1.2 V 27 C), its
+source and bench. All are met but the stretch row.
+
+| row | limit | tt | ss_cold | ff_hot | sf | fs | source (bench) |
+|---|---|---|---|---|---|---|---|
+| Transfer: worst \|code - 4k\| at k = 0, 1, 8, 15, 16 | 2 counts | 0 | 0 | 0 | 0 | 1 | extracted (transfer) |
+| Main function at typical | 2 counts | 0 | | | | | extracted (transfer) |
+| Memory: pattern and complement through conversions | 0 conversions | 0 | 0 | 0 | 0 | 0 | extracted (transfer) |
+| Mismatch: sigma of the k = 16 gain error, 50 samples | 1.0 count | 0.477 | | | | | schematic (mismatch, DC) |
+| Supply: k = 8 shift, 40 mV clock-rate ripple | 1 count | 0 | 1 | 0 | 1 | 1 | extracted (supply) |
+| Noise at 85 C, from .noise | 0.1 count | 0.078 | 0.082 | 0.075 | 0.079 | 0.078 | schematic, estimate (noise) |
+| Power-down current, fast, 85 C | 200 nA | | | 131.9 | | | extracted (powerdown) |
+| Power-down retention | 0 bits | | | 0 | | | extracted (powerdown) |
+| Wake-up: PD release to a valid k = 16 code | 3 us | 2.615 | 2.595 | 2.635 | 2.615 | 2.625 | extracted (wakeup) |
+| Analog power, back-to-back full scale, 100 MHz | 100 uW | 61.5 | | | | | extracted (power) |
+| Stretch: integrator PSRR at 1 MHz | 40 dB | 10.5 | 11.8 | 9.8 | 10.5 | 10.6 | schematic (psrr); missed, gates nothing |
+| OTA phase margin in its reset loop | 60 deg | 70.1 | 68.2 | 71.4 | 69.4 | 70.8 | schematic (stability) |
+| Model against transistors | 1 count | 1 | | | | | model and extracted (model) |
+| Controller bench: failed checks | 0 | 0 | | | | | logic (ctrl) |
+| Icarus reset test: unknown outputs | 0 | 0 | | | | | logic (ctrl_reset) |
+| Flow: routing violations | 0 | 0 | | | | | flow |
+| Flow: worst setup slack, slow and fast, 5 % derate | 0 ns | 5.159 | | | | | flow |
+| Flow: worst hold slack | 0 ns | 0.135 | | | | | flow |
+
+The power row is VDDA's power over one whole frame between VALID pulses, IREF's 2 uA included
+(not the bench's reference diode). The logic's own power is in the controller's section below.
+
+The project's own rows (the design review's cases), all met:
+
+| row | limit | tt | ss_cold | ff_hot | sf | fs | source (bench) |
+|---|---|---|---|---|---|---|---|
+| Reset switch R_on (DR3) | 5 kOhm | 0.695 | 0.709 | 0.727 | 0.738 | 0.659 | schematic (reset) |
+| 4-clock reset residue (DR3) | 0.25 count | 0.006 | 0.0003 | 0.010 | 0.005 | 0.007 | schematic (reset) |
+| Branch charge per frame (DR1) | 0.16 fC | 0.037 | 0.038 | 0.038 | 0.042 | 0.034 | extracted (column) |
+| Comparator decision time (DR5) | 3 ns | 1.50 | 2.56 | 0.99 | 1.49 | 1.53 | extracted as source (comparator) |
+| Comparator kick on VOUT (H5) | 0.9 mV | 0.135 | 0.055 | 0.182 | 0.158 | 0.135 | extracted as source (comparator) |
+| Comparator threshold against VCM (H5) | 0.9 mV | 0.138 | 0.055 | 0.186 | 0.020 | 0.012 | extracted as source (comparator) |
+| Supply at half the clock rate | 1 count | | 1 | | | | extracted (supply_half_rate) |
+| Memory write and read, each branch | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted (memory) |
+| Bias start-up into 0.2 % bands (DR2) | 1.025 us | 0.716 | 0.716 | 0.686 | 0.685 | 0.732 | extracted (bias) |
+| DUMP buffer phase margin | 60 deg | 83.4 | 104.4 | 72.6 | 87.6 | 79.7 | extracted (dump_stability) |
+| Start-up loop phase margin (DR2) | 60 deg | 71.7 | 65.6 | 65.5 | 72.2 | 71.3 | extracted (assist_stability) |
+| Unit-sum gain error at k = 16 (H3) | 0.25 count | 0.121 | 0.050 | 0.165 | 0.136 | 0.108 | extracted (error_split) |
+| Zero conversion, frame to frame (H4) | 0.1 count | 0.009 | 0.002 | 0.048 | 0.004 | 0.016 | extracted (error_split) |
+| Zero conversion across 1.08 to 1.32 V (H4) | 0.25 count | 0.008 | 0.107 | 0.098 | 0.000 | 0.022 | extracted (error_split) |
+| Model's transfer error | 2 counts | 1 | 0 | 0 | 1 | 0 | model (model_params) |
+
+The corner crossings (ss and ff at both ends of supply and temperature, the passives' far
+corners, sf and fs cold at 1.08 V) are in doc/crossings.md; two start-up cases there are open
+(signoff/pending).
 
 ## The model
 
@@ -62,11 +114,46 @@ time, the bias lines' settling after PD, a clock-rate supply ripple as an offset
 noise draw a frame. benches/model_params.tcl measures every parameter by block simulations at
 each corner (the column extracted, the other blocks schematic):
 
-PARAMS_TABLE
+| parameter | unit | tt | ss_cold | ff_hot | sf | fs | block simulation |
+|---|---|---|---|---|---|---|---|
+| iu_na | nA | 99.19 | 95.82 | 101.72 | 98.70 | 99.67 | unit current, DC, (I16 - Iped) / 16 |
+| iped_na | nA | 99.21 | 95.84 | 101.77 | 98.73 | 99.70 | pedestal current, DC |
+| id_na | nA | 795.0 | 767.2 | 815.8 | 791.3 | 798.7 | de-integration current, DC |
+| cf_pf | pF | 2.206 | 2.426 | 1.987 | 2.206 | 2.206 | Cf, AC on the integrator's cap_cmim |
+| v_inj_mv | mV | 0.86 | -0.37 | 3.09 | 0.91 | 0.91 | VOUT - VCM after a reset release |
+| v_th_mv | mV | 0.20 | -0.09 | -0.53 | 0.07 | -0.52 | comparator trip point on a 0.9 mV-a-clock ramp |
+| t_cmp_ns | ns | 1.75 | 2.55 | 1.02 | 1.52 | 1.46 | CLKC to CMP at that trip |
+| c_sup | mV/mV | 0.008 | 0.047 | -0.025 | 0.008 | 0.007 | threshold shift under a 40 mV clock-rate ripple, per mV |
+| t_set_u_us | us | 0.535 | 0.549 | 0.626 | 0.535 | 0.534 | VBN into its 0.2 % band after PD |
+| t_set_d_us | us | 0.716 | 0.707 | 0.661 | 0.685 | 0.732 | PG (Id's line) into its band |
+| noise_counts | count | 0.075 | 0.074 | 0.075 | 0.075 | 0.075 | .noise estimate at the corner's temperature |
+| model's transfer error | count | 1 | 0 | 0 | 1 | 0 | the model on the transfer deck's events |
+
+The ramp decides every 0.9 mV, so v_th_mv is known to about 0.45 mV and c_sup to about 0.01
+mV per mV: the model's supply coupling is below what this bench resolves, and the model cannot
+predict the supply row's 1-count shifts, which depend on where the threshold sits within a count
+(the supply row is judged on the transistors). At tt the model gives 63, 60, 32, 4, 32, 0 on the
+transfer events and the transistors 64, 60, 32, 4, 32, 0 (model row, 1 count).
 
 ## Linearity (model)
 
-LINEARITY
+`make linearity` ran the model at every corner with that corner's parameters over every k
+from 0 to 16, 200 random weight and activation patterns a k (seed 1, the model's noise on),
+3400 conversions a corner (doc/linearity.md):
+
+| corner | worst INL | worst DNL | worst single error |
+|---|---|---|---|
+| tt | -0.255 count | -0.050 count | 1 count |
+| ss_cold | +0.130 | -0.060 | 1 |
+| ff_hot | +0.050 | -0.020 | 1 |
+| sf | -0.130 | -0.030 | 1 |
+| fs | 0.000 | 0.000 | 0 |
+
+INL is the mean code less 4k, against the ideal line without a fit. The model's unit sum is
+linear in k by construction (k·Iu, with Iu from the k = 16 operating point), so these curves show
+the gain error, the quantisation and the noise, not any bending of the column's current with k;
+the transistors' own k-dependence is covered by the transfer row at k = 0, 1, 8, 15 and 16 and
+by the memory pattern, not by a sweep of every k.
 
 ![transfer and INL](transfer_inl.png)
 
