@@ -252,7 +252,10 @@ make crossings    # each block's shortest bench at the corner crossings: doc/cro
 make plot         # doc/column_layout.png from the drawn column, with KLayout
 ```
 
-DEMO_TEXT
+`make demo` runs the whole macro on transistors at typical (the column extracted) from PD's
+release through the zero frame and a k = 16 and a k = 8 conversion: 554 s on one core of this
+machine, with other simulations on the other cores; it printed READY at 1.525 us, codes 64 and 32,
+VALID at 2.765 and 3.645 us. `make plot-wakeup` draws doc/wakeup.png from its waveforms.
 
 `make` builds the controller's library (build/dewcim_ctrl_cosim.so) with `ngspice vlnggen`, and
 the column's layout (build/dewcim_column.gds, with the Magic views in build/mag) with Magic.
