@@ -239,10 +239,10 @@ design, and the last column names what shows it. The review state (doc/review.md
        "failed to load" line
      - model bench (model_agree row)
    * - M5
-     - Model, supply coupling: the ripple's threshold shift at the clock rate is below the
-       parameter ramp's resolution (one ramp step is 0.9 mV, so c_sup is known to about 0.01
-       mV per mV), so the model cannot predict the supply row's 1-count shifts, which come from
-       where the threshold sits within a count
+     - Model, supply coupling: the ripple's threshold shift at the clock rate is at or below the
+       parameter ramp's resolution (one ramp step is 0.9 mV, so c_sup is known to about 0.02
+       mV per mV; only ss_cold's 1.9 mV shift stands clear), so the model cannot predict the
+       supply row's 1-count shifts, which come from where the threshold sits within a count
      - minor
      - None: the supply row is judged on the transistors; the model's c_sup is printed with the
        other parameters

@@ -129,10 +129,11 @@ each corner (the column extracted, the other blocks schematic):
 | noise_counts | count | 0.075 | 0.074 | 0.075 | 0.075 | 0.075 | .noise estimate at the corner's temperature |
 | model's transfer error | count | 1 | 0 | 0 | 1 | 0 | the model on the transfer deck's events |
 
-The ramp decides every 0.9 mV, so v_th_mv is known to about 0.45 mV and c_sup to about 0.01
-mV per mV: the model's supply coupling is below what this bench resolves, and the model cannot
-predict the supply row's 1-count shifts, which depend on where the threshold sits within a count
-(the supply row is judged on the transistors). At tt the model gives 63, 60, 32, 4, 32, 0 on the
+The ramp decides every 0.9 mV, so v_th_mv is known to about 0.45 mV and c_sup, a difference of
+two thresholds over 40 mV, to about 0.02 mV per mV: only ss_cold's (a 1.9 mV shift under the
+ripple, half a count) stands clear of that. The model cannot predict the supply row's 1-count
+shifts, which depend on where the threshold sits within a count; the supply row is judged on
+the transistors. At tt the model gives 63, 60, 32, 4, 32, 0 on the
 transfer events and the transistors 64, 60, 32, 4, 32, 0 (model row, 1 count).
 
 ## Linearity (model)

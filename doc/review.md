@@ -39,4 +39,4 @@ comparator as schematics; controller figures are from the controller bench on th
 | M2 | the CI log's run times | met: ss_cold whole-macro runs at 2.0 to 2.4 min/us like the other corners in the 8-core run (36 min for the ss_cold transfer before, 16.5 after) |
 | M3 | flow bench (power_uw 368 uW), power bench (61.5 uW) | open in the design: the datasheet states both; clock gating in IDLE is not built |
 | M4 | model bench | met: the transistor run loads its controller; agree_counts 1 |
-| M5 | model_params bench (c_sup) | as designed: c_sup 0.007 to 0.047 mV/mV, within the ramp's resolution of about 0.01 |
+| M5 | model_params bench (c_sup) | as designed: c_sup -0.025 to 0.047 mV/mV (a threshold shift of up to 1.9 mV under the ripple, at ss_cold), each known to about 0.02 mV/mV |
