@@ -293,6 +293,19 @@ proc standalone_deck {path includes} {
     return "[lindex $lines 0]\n$includes\n[join [lrange $lines 1 end] \n]"
 }
 
+# c_sup: the threshold's shift under the ripple per mV of its peak-to-peak size
+proc supply_coupling {th_clean th_ripple ripple_mv} {
+    foreach v [list $th_clean $th_ripple $ripple_mv] {
+        if {![string is double -strict $v]} {
+            fail "supply_coupling: not a number: '$th_clean' '$th_ripple' '$ripple_mv'"
+        }
+    }
+    if {$ripple_mv <= 0} {
+        fail "supply_coupling: ripple of $ripple_mv mV"
+    }
+    return [expr {($th_ripple - $th_clean) / double($ripple_mv)}]
+}
+
 # The text of subcircuit name, .subckt to .ends, from a netlist; missing is an error.
 proc subckt_text {text name} {
     set out {}
@@ -360,7 +373,7 @@ proc measure_params {root dir} {
     write_file ripple.sp [ramp_deck $includes "the comparator's threshold under a clock-rate ripple" 0.04]
     set log [run_ngspice $dir ripple.sp]
     set th_ripple [figure $log v_th_mv ripple.log]
-    dict set p c_sup [expr {($th_ripple - [dict get $p v_th_mv]) / 40.0}]
+    dict set p c_sup [supply_coupling [dict get $p v_th_mv] $th_ripple 40.0]
 
     write_file bias.sp [standalone_deck [file join $root benches bias.sp] $includes]
     set log [run_ngspice $dir bias.sp]

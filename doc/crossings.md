@@ -10,11 +10,11 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | ss_cold_hv | ss | 1.32 | -40 | wcs, wcs | none |
 | ss_hot_lv | ss | 1.08 | 85 | wcs, wcs | none |
 | ff_hot_lv | ff | 1.08 | 85 | bcs, bcs | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) |
-| ff_cold_hv | ff | 1.32 | -40 | bcs, bcs | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) |
+| ff_cold_hv | ff | 1.32 | -40 | bcs, bcs | Integrator OTA phase margin in its reset loop, with its real loads |
 | ss_cold_bcs | ss | 1.08 | -40 | bcs, bcs | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) |
-| ff_hot_wcs | ff | 1.32 | 85 | wcs, wcs | Integrator OTA phase margin in its reset loop, with its real loads; Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) |
+| ff_hot_wcs | ff | 1.32 | 85 | wcs, wcs | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) |
 | sf_cold_lv | sf | 1.08 | -40 | typical | none |
-| fs_cold_lv | fs | 1.08 | -40 | typical | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows |
+| fs_cold_lv | fs | 1.08 | -40 | typical | none |
 
 ## ss_cold_hv
 
@@ -32,11 +32,11 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.064627 | mV | ss_cold_hv | 0.064627 | 0.064627 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ss_cold_hv | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.88357 | us | ss_cold_hv | 0.88357 | 0.88357 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 87.71 | deg | ss_cold_hv | 87.71 | 87.71 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 88.78 | deg | ss_cold_hv | 88.78 | 88.78 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 60.95 | deg | ss_cold_hv | 60.95 | 60.95 | met |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.12096 | count | ss_cold_hv | 0.12096 | 0.12096 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00022 | count | ss_cold_hv | 0.00022 | 0.00022 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10557 | count | ss_cold_hv | 0.10557 | 0.10557 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 9e-05 | count | ss_cold_hv | 9e-05 | 9e-05 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10749 | count | ss_cold_hv | 0.10749 | 0.10749 | met on the schematic |
 
 ## ss_hot_lv
 
@@ -45,7 +45,7 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 70.52 | deg | ss_hot_lv | 70.52 | 70.52 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 1.1845 | kOhm | ss_hot_lv | 1.1845 | 1.1845 | met on the schematic |
 | What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.013385 | count | ss_hot_lv | 0.013385 | 0.013385 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.034783 | fC | ss_hot_lv | 0.034783 | 0.034783 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.034785 | fC | ss_hot_lv | 0.034785 | 0.034785 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ss_hot_lv | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ss_hot_lv | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ss_hot_lv | 1 | 1 | met on the schematic |
@@ -54,11 +54,11 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.038685 | mV | ss_hot_lv | 0.038685 | 0.038685 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ss_hot_lv | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.78801 | us | ss_hot_lv | 0.78801 | 0.78801 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 100 | deg | ss_hot_lv | 100 | 100 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 101.3 | deg | ss_hot_lv | 101.3 | 101.3 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 68.74 | deg | ss_hot_lv | 68.74 | 68.74 | met |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.10497 | count | ss_hot_lv | 0.10497 | 0.10497 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0232 | count | ss_hot_lv | 0.0232 | 0.0232 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.07751 | count | ss_hot_lv | 0.07751 | 0.07751 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0166 | count | ss_hot_lv | 0.0166 | 0.0166 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.07898 | count | ss_hot_lv | 0.07898 | 0.07898 | met on the schematic |
 
 ## ff_hot_lv
 
@@ -76,17 +76,17 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.031224 | mV | ff_hot_lv | 0.031224 | 0.031224 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ff_hot_lv | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.87983 | us | ff_hot_lv | 0.87983 | 0.87983 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 76.68 | deg | ff_hot_lv | 76.68 | 76.68 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 78.06 | deg | ff_hot_lv | 78.06 | 78.06 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 59.26 | deg | ff_hot_lv | 59.26 | 59.26 | missed |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.12633 | count | ff_hot_lv | 0.12633 | 0.12633 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0544 | count | ff_hot_lv | 0.0544 | 0.0544 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.09936 | count | ff_hot_lv | 0.09936 | 0.09936 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0461 | count | ff_hot_lv | 0.0461 | 0.0461 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.09765 | count | ff_hot_lv | 0.09765 | 0.09765 | met on the schematic |
 
 ## ff_cold_hv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 70.02 | deg | ff_cold_hv | 70.02 | 70.02 | met on the schematic |
+| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 |  | deg |  |  |  | not measured |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.39752 | kOhm | ff_cold_hv | 0.39752 | 0.39752 | met on the schematic |
 | What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.0027735 | count | ff_cold_hv | 0.0027735 | 0.0027735 | met on the schematic |
 | Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.042647 | fC | ff_cold_hv | 0.042647 | 0.042647 | met on the schematic |
@@ -98,11 +98,11 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.18541 | mV | ff_cold_hv | 0.18541 | 0.18541 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ff_cold_hv | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.70957 | us | ff_cold_hv | 0.70957 | 0.70957 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 70.05 | deg | ff_cold_hv | 70.05 | 70.05 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 71.3 | deg | ff_cold_hv | 71.3 | 71.3 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 70.01 | deg | ff_cold_hv | 70.01 | 70.01 | met |
-| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 64 | count | ff_cold_hv | 64 | 64 | missed on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.01034 | count | ff_cold_hv | 0.01034 | 0.01034 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.0905 | count | ff_cold_hv | 0.0905 | 0.0905 | met on the schematic |
+| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.20717 | count | ff_cold_hv | 0.20717 | 0.20717 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00608 | count | ff_cold_hv | 0.00608 | 0.00608 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08831 | count | ff_cold_hv | 0.08831 | 0.08831 | met on the schematic |
 
 ## ss_cold_bcs
 
@@ -111,7 +111,7 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 68.26 | deg | ss_cold_bcs | 68.26 | 68.26 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.70652 | kOhm | ss_cold_bcs | 0.70652 | 0.70652 | met on the schematic |
 | What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 3.107e-05 | count | ss_cold_bcs | 3.107e-05 | 3.107e-05 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.040439 | fC | ss_cold_bcs | 0.040439 | 0.040439 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.040449 | fC | ss_cold_bcs | 0.040449 | 0.040449 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ss_cold_bcs | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ss_cold_bcs | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ss_cold_bcs | 1 | 1 | met on the schematic |
@@ -120,17 +120,17 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.067147 | mV | ss_cold_bcs | 0.067147 | 0.067147 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ss_cold_bcs | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.82585 | us | ss_cold_bcs | 0.82585 | 0.82585 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 99.59 | deg | ss_cold_bcs | 99.59 | 99.59 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 101.1 | deg | ss_cold_bcs | 101.1 | 101.1 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 57.57 | deg | ss_cold_bcs | 57.57 | 57.57 | missed |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.049885 | count | ss_cold_bcs | 0.049885 | 0.049885 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 7e-05 | count | ss_cold_bcs | 7e-05 | 7e-05 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08213 | count | ss_cold_bcs | 0.08213 | 0.08213 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00027 | count | ss_cold_bcs | 0.00027 | 0.00027 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08341 | count | ss_cold_bcs | 0.08341 | 0.08341 | met on the schematic |
 
 ## ff_hot_wcs
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 |  | deg |  |  |  | not measured |
+| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 71.41 | deg | ff_hot_wcs | 71.41 | 71.41 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.72753 | kOhm | ff_hot_wcs | 0.72753 | 0.72753 | met on the schematic |
 | What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.010314 | count | ff_hot_wcs | 0.010314 | 0.010314 | met on the schematic |
 | Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.037532 | fC | ff_hot_wcs | 0.037532 | 0.037532 | met on the schematic |
@@ -142,11 +142,11 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.13833 | mV | ff_hot_wcs | 0.13833 | 0.13833 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ff_hot_wcs | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 99 | us | ff_hot_wcs | 99 | 99 | missed on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 74.24 | deg | ff_hot_wcs | 74.24 | 74.24 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 75.39 | deg | ff_hot_wcs | 75.39 | 75.39 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 81.07 | deg | ff_hot_wcs | 81.07 | 81.07 | met |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.15809 | count | ff_hot_wcs | 0.15809 | 0.15809 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.056 | count | ff_hot_wcs | 0.056 | 0.056 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10658 | count | ff_hot_wcs | 0.10658 | 0.10658 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0478 | count | ff_hot_wcs | 0.0478 | 0.0478 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10508 | count | ff_hot_wcs | 0.10508 | 0.10508 | met on the schematic |
 
 ## sf_cold_lv
 
@@ -164,11 +164,11 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.092539 | mV | sf_cold_lv | 0.092539 | 0.092539 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | sf_cold_lv | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.73166 | us | sf_cold_lv | 0.73166 | 0.73166 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 93.53 | deg | sf_cold_lv | 93.53 | 93.53 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 94.78 | deg | sf_cold_lv | 94.78 | 94.78 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 66.66 | deg | sf_cold_lv | 66.66 | 66.66 | met |
-| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.098813 | count | sf_cold_lv | 0.098813 | 0.098813 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00114 | count | sf_cold_lv | 0.00114 | 0.00114 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.03178 | count | sf_cold_lv | 0.03178 | 0.03178 | met on the schematic |
+| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.098814 | count | sf_cold_lv | 0.098814 | 0.098814 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00195 | count | sf_cold_lv | 0.00195 | 0.00195 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.03297 | count | sf_cold_lv | 0.03297 | 0.03297 | met on the schematic |
 
 ## fs_cold_lv
 
@@ -183,11 +183,11 @@ hand. Each corner ran the blocks' shortest benches on the schematic, without mis
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | fs_cold_lv | 1 | 1 | met on the schematic |
 | Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.9906 | ns | fs_cold_lv | 1.9906 | 1.9906 | met on the schematic |
 | Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0986 | mV | fs_cold_lv | 0.0986 | 0.0986 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 |  | mV |  |  |  | not measured |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.009444 | mV | fs_cold_lv | 0.009444 | 0.009444 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | fs_cold_lv | 0 | 0 | met |
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.67725 | us | fs_cold_lv | 0.67725 | 0.67725 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 82.15 | deg | fs_cold_lv | 82.15 | 82.15 | met |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 83.31 | deg | fs_cold_lv | 83.31 | 83.31 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 66.72 | deg | fs_cold_lv | 66.72 | 66.72 | met |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.066754 | count | fs_cold_lv | 0.066754 | 0.066754 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00474 | count | fs_cold_lv | 0.00474 | 0.00474 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.02623 | count | fs_cold_lv | 0.02623 | 0.02623 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00173 | count | fs_cold_lv | 0.00173 | 0.00173 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.02477 | count | fs_cold_lv | 0.02477 | 0.02477 | met on the schematic |

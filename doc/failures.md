@@ -329,3 +329,11 @@ library and went on with the controller's outputs held; the deck's READY check a
 write stopped the run after 15 minutes. The copy now includes the run folder's own controller
 netlist, the bench checks both copies, and the command benches fail on any "failed to load"
 line.
+
+## Stability bench stopped at a crossing (stability bench, ff, -40 C, 1.32 V, bcs; open)
+In the crossings run of this landing, the stability bench's integrating-loop operating point,
+found by bisecting a DC current with gmin stepping, printed a singular-matrix warning at one
+trial point (a unit's cascode node, xcol.x9), and the bench fails on any such warning, so the
+row got no figure at that crossing. The same logs read 70.0 deg for the reset loop and 69.6 deg
+for the integrating loop, against 60. Not mended: the search would need a start that keeps the
+units' cascode nodes defined (listed under crossings in signoff/pending).
