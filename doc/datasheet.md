@@ -13,9 +13,11 @@ Sources of the figures below. "Extracted" means the weight column is its Magic e
 (capacitance only) and the bias, integrator and comparator blocks are schematics with estimated
 wire loads between blocks; "schematic" means every block is a schematic; "model" means the
 timed real-number model (model/dewcim_macro.sv) with parameters from block simulations at that
-corner; "flow" means OpenROAD on the routed controller. Each figure names its bench; all rows
-come from one CI run, `signoff run signoff/dewcim.toml` in `bash .ci/run` on a clean clone
-of commit b5c8957 on 8 cores, whose verdicts were SIGNOFF PASS for both configurations, whose spec/table.md and spec/values.csv hold every value.
+corner; "flow" means OpenROAD on the routed controller. Each figure names its bench. All rows
+come from one CI run, `signoff run signoff/dewcim.toml` in `bash .ci/run` on a clean clone of
+commit b5c8957 on 8 cores; both configurations' verdicts were SIGNOFF PASS, and the run's
+spec/table.md and spec/values.csv hold every value. The plots and the linearity come from the
+runs named beside them.
 
 ## Pins
 
@@ -48,7 +50,7 @@ PD acts at once, with or without a clock; an interrupted frame raises no VALID.
 | A | read only during INT; hold it from the edge that samples CONV high to the end of INT: 36 clocks, 64 after a timeout |
 | VALID | high for one clock from the edge that ends DEINT; CODE changes on that edge and holds until the next VALID |
 | READY | high only in IDLE; weights may be written only while it is high |
-| conversion time | 4 + 32 + (raw count, 4k + about 8) + 1 clocks: about 1.09 us at k = 16 |
+| conversion time | RST 4 + INT 32 + DEINT (4k + 4 for the pedestal + about 3 for the comparator's latency) + END 1 clocks: about 1.08 us at k = 16 |
 | wake-up | about 2.6 us from PD's release to a valid k = 16 code (row below) |
 
 ## Specification rows
@@ -102,8 +104,11 @@ The project's own rows (the design review's cases), all met:
 | Model's transfer error | 2 counts | 1 | 0 | 0 | 1 | 0 | model (model_params) |
 
 The corner crossings (ss and ff at both ends of supply and temperature, the passives' far
-corners, sf and fs cold at 1.08 V) are in doc/crossings.md; two start-up cases there are open
-(signoff/pending).
+corners, sf and fs cold at 1.08 V) are in doc/crossings.md. Three cases there are open and listed
+in signoff/pending: the bias start-up's bands at ff, 85 C, 1.32 V with wcs passives; the start-up
+loop's phase margin (57.6 and 59.3 deg against 60) at ss, -40 C, 1.08 V with bcs passives and at
+ff, 85 C, 1.08 V; and the stability bench, which stopped on a solver warning at ff, -40 C, 1.32 V
+with bcs passives, its logs reading 70.0 and 69.6 deg.
 
 ## The model
 
@@ -133,8 +138,8 @@ The ramp decides every 0.9 mV, so v_th_mv is known to about 0.45 mV and c_sup, a
 two thresholds over 40 mV, to about 0.02 mV per mV: only ss_cold's (a 1.9 mV shift under the
 ripple, half a count) stands clear of that. The model cannot predict the supply row's 1-count
 shifts, which depend on where the threshold sits within a count; the supply row is judged on
-the transistors. At tt the model gives 63, 60, 32, 4, 32, 0 on the
-transfer events and the transistors 64, 60, 32, 4, 32, 0 (model row, 1 count).
+the transistors. At tt the model gives 63, 60, 32, 4, 32, 0 on the transfer events and the
+transistors 64, 60, 32, 4, 32, 0 (model row, 1 count).
 
 ## Linearity (model)
 
