@@ -89,7 +89,14 @@ Open items are in signoff/pending: the crossings that miss (doc/crossings.md), t
 the kit-rule script that signoff's DRC stands for. The PSRR stretch row is missed (about 10 dB):
 it is printed and gates nothing; the supply row, which it stands behind, is met.
 
-CI_TIME_TEXT
+CI time, measured on this machine with `bash .ci/run` on clean clones (the log prints the wall
+time and the sum of the runs' wall times): 49 minutes on 8 cores (commit b5c8957, 276
+core-minutes of simulation, nothing else running) and 145 minutes on 2 cores (`taskset -c 0,1`,
+commit 9b29b6e, 309 core-minutes; other simulations used the machine's other cores during its
+first hour). Both are over the aims of 30 and 100 minutes and are listed as ci_time in
+signoff/pending with what was tried; on a machine with only 2 cores of this speed the
+120-minute stop would end the run. A whole-macro run costs 2.0 to 2.7 minutes of one core per
+simulated microsecond.
 
 ## Model
 

@@ -24,7 +24,7 @@ comparator as schematics; controller figures are from the controller bench on th
 | R3 | transfer (weights written while READY is high); controller bench, cases r3_ready and r3_back_to_back | READY, CONV, VALID and A timing stated in the README and built in the RTL; on the model, new weights are used by the next conversion, READY is low through five back-to-back frames with one VALID each (0 failures) |
 | H3 | error-split bench (unit_gain row), mismatch bench, transfer at ff_hot | DC gain error -0.165 count at ff_hot, -0.12 at tt, -0.05 at ss_cold (was -1.79 at ff_hot) |
 | H4 | reset bench, error-split bench (zero_frame_drift, zero_supply_drift rows) | injection 0.08 to 0.10 count (was 3.3 to 4.4); the zero conversion moves 0.107 count across the supply range at ss_cold and 0.098 at ff_hot (0.25 allowed), 0.048 count or less from frame to frame |
-| H1 | the CI log: each run's wall time and minutes per simulated microsecond, the sum in core-minutes | CI_TIMES |
+| H1 | the CI log: each run's wall time and minutes per simulated microsecond, the sum in core-minutes | open, listed as ci_time: 49 minutes on 8 cores and 145 on 2 (309 core-minutes), against 30 and 100; ss_cold runs halved by pivtol (M2) |
 | H2 | supply row at every corner; supply sweep (doc/supply-sweep.md) and its worst case, the supply_half_rate row | met: 1 count at worst at every corner, phase and rate of the sweep; 1 count in CI at half the clock rate at ss_cold |
 | H5 | comparator bench (comparator_kick, comparator_threshold rows) | met: kick 0.18 mV at worst (ff_hot), threshold 0.19 mV at worst, against 0.9 mV |
 | V1 | comparator bench, every corner | every comparator row has its figure at every corner |
