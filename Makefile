@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 
 CTRL_SV := rtl/dewcim_ctrl_cosim.sv rtl/dewcim_ctrl.sv
 
-.PHONY: all test own-tests demo plot-wakeup plot-noise crossings supply-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot
+.PHONY: all test own-tests demo plot-wakeup plot-noise crossings supply-sweep iref-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot
 
 all: build/dewcim_ctrl_cosim.so layout
 
@@ -67,6 +67,11 @@ test: all
 # first; one worker a core of the CPU affinity (or WORKERS=N). Writes doc/supply-sweep.md.
 supply-sweep: all
 	tclsh scripts/supply_sweep.tcl $(WORKERS)
+
+# The transfer deck with the bench's IREF at 1.6 and 2.4 uA, every corner, outside CI; one
+# worker a core of the CPU affinity (or WORKERS=N). Writes doc/iref-sweep.md, failures too.
+iref-sweep: all
+	tclsh scripts/iref_sweep.tcl $(if $(WORKERS),-workers $(WORKERS))
 
 # One whole-macro run at typical: wake-up, the zero frame and two conversions.
 demo: all

@@ -4,10 +4,11 @@
 # A command bench, run by signoff from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST (the column, extracted, and the bias, integrator and comparator blocks) set.
 # In its own run folder it measures the model's parameters by the block simulations of
-# model_params.tcl, runs the model on the transfer deck's events, then runs the transfer deck
-# itself (benches/transfer.sp: the whole macro on transistors, 6.955 us) and compares the codes
-# conversion by conversion (k = 16, 15, 8, 1, 8, 0). Figures: each side's codes, and
-# agree_counts, the largest |model - transistors| (row model_agree).
+# model_params.tcl, runs the model on the model points deck's events, then runs that deck itself
+# (benches/model_points.sp: the whole macro on transistors from the PD release, 5.425 us, k = 16,
+# 15, 8, 1, 0 back to back on all-ones weights held in the cells) and compares the codes
+# conversion by conversion. Figures: each side's codes, and agree_counts, the largest
+# |model - transistors| (row model_agree).
 
 package require Tcl 8.6
 
@@ -32,9 +33,9 @@ proc agree_counts {model transistors} {
     return $worst
 }
 
-# The transfer deck as a standalone deck: the corner's header, the cells, the kit's cells and
+# The model points deck as a standalone deck: the corner's header, the cells, the kit's cells and
 # the macro's netlists (with the project's root written over $ROOT, as signoff does for decks).
-proc transfer_deck {root dir includes} {
+proc points_deck {root dir includes} {
     foreach name {dewcim_macro dewcim_ctrl_io} {
         set text [read_file [file join $root top $name.spice]]
         # the macro includes the controller's netlist: the run folder's copy of it
@@ -48,13 +49,13 @@ proc transfer_deck {root dir includes} {
         fail "the macro's netlists were not copied as expected"
     }
     set macro_include ".include \$ROOT/top/dewcim_macro.spice"
-    set text [read_file [file join $root benches transfer.sp]]
+    set text [read_file [file join $root benches model_points.sp]]
     if {[string first $macro_include $text] < 0} {
-        fail "benches/transfer.sp does not include the macro as expected"
+        fail "benches/model_points.sp does not include the macro as expected"
     }
     set text [string map [list $macro_include \
         "$includes\n.include [file join $dir dewcim_macro.spice]"] $text]
-    write_file transfer.sp $text
+    write_file model_points.sp $text
 }
 
 proc main {} {
@@ -69,9 +70,9 @@ proc main {} {
     dict for {name value} $p {
         puts [format "%s = %.6g" $name $value]
     }
-    set log [run_model_transfer $root $dir]
+    set log [run_model_transfer $root $dir model_points_tb]
     set model {}
-    for {set j 0} {$j < 6} {incr j} {
+    for {set j 0} {$j < 5} {incr j} {
         lappend model [figure $log code_$j model.log]
         puts "model_code_$j = [lindex $model end]"
     }
@@ -80,11 +81,11 @@ proc main {} {
         sg13g2_stdcell.spice]
     set includes [join [list ".include [env_var SIGNOFF_HEADER]" \
         ".include [env_var SIGNOFF_NETLIST]" ".include $stdcells"] \n]
-    transfer_deck $root $dir $includes
-    set log [run_ngspice $dir transfer.sp]
+    points_deck $root $dir $includes
+    set log [run_ngspice $dir model_points.sp]
     set transistors {}
-    for {set j 0} {$j < 6} {incr j} {
-        lappend transistors [figure $log code_$j transfer.log]
+    for {set j 0} {$j < 5} {incr j} {
+        lappend transistors [figure $log code_$j model_points.log]
         puts "transistor_code_$j = [lindex $transistors end]"
     }
     puts "agree_counts = [agree_counts $model $transistors]"

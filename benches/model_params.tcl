@@ -325,9 +325,10 @@ proc subckt_text {text name} {
     fail "no subcircuit $name in the netlist"
 }
 
-# Runs the model's transfer bench with params.txt; returns the simulation's output.
-proc run_model_transfer {root dir} {
-    set sources [list [file join $root benches model_transfer_tb.sv] \
+# Runs one of the model's benches (the transfer bench unless named) with params.txt; returns the
+# simulation's output.
+proc run_model_transfer {root dir {bench model_transfer_tb}} {
+    set sources [list [file join $root benches $bench.sv] \
         [file join $root model dewcim_macro.sv] [file join $root rtl dewcim_ctrl.sv]]
     foreach f $sources {
         if {![file isfile $f]} { fail "missing file $f" }
@@ -418,9 +419,10 @@ proc main {} {
         puts [format "%s = %.6g" $name $value]
     }
     set log [run_model_transfer $root $dir]
-    for {set j 0} {$j < 6} {incr j} {
+    for {set j 0} {$j < 7} {incr j} {
         puts "code_$j = [figure $log code_$j model.log]"
     }
+    puts "supply_shift = [figure $log supply_shift model.log]"
     puts "err_max = [figure $log err_max model.log]"
 }
 

@@ -1,16 +1,17 @@
 #!/usr/bin/env tclsh
-# Types out the whole-macro benches (transfer, supply, wakeup, power, powerdown) from their event
-# sequences, and the supply sweep's decks and configuration.
+# Types out the whole-macro benches (transfer, model points, power, powerdown, demo), the column's
+# memory bench and the model's benches from their event sequences, and the supply sweep's decks
+# and configuration.
 # Usage: tclsh scripts/gen_benches.tcl OUTDIR [SWEEPDIR]
-
-lassign $argv out sweep
-if {$out eq "" || [llength $argv] > 2} { puts stderr "usage: gen_benches.tcl OUTDIR ?SWEEPDIR?"; exit 2 }
+# Sourced (tests), it only defines its procedures.
 
 set tclk 10.0        ;# ns
 set tedge 0.1        ;# ns, bench source edges
 set rsource 1k       ;# source resistance of every logic input but the clock
 set t_release 20.0   ;# ns, PD falls
 set t_first 5.0      ;# ns, first rising clock edge
+set iref 2u          ;# the bench's reference current (make iref-sweep moves it)
+set method trap      ;# integration method of the whole-macro transients
 
 # rising clock edge n, in ns
 proc edge {n} { return [expr {$::t_first + $n * $::tclk}] }
@@ -41,9 +42,14 @@ proc reset_events {} {
     lappend events(rst_n) {2 1}
     lappend events(pd) [list $::t_release 0]
 }
+# A value set at time 0 is the signal's starting level.
 proc set_at {signal time value} {
     global events
-    lappend events($signal) [list $time $value]
+    if {$time == 0 && [info exists events($signal)]} {
+        lset events($signal) 0 [list 0 $value]
+    } else {
+        lappend events($signal) [list $time $value]
+    }
 }
 proc set_word {time word} {
     set i 0
@@ -152,8 +158,8 @@ VDD0 vdd0 0 {vdig}
     append text "VSSA vssa 0 0
 VSS vss 0 0
 
-* IREF, 2 uA from a PMOS mirror on VDDA; VREF carries the reference diode's own current
-IREFB irg 0 2u
+* IREF, [string map {u " uA"} $::iref] from a PMOS mirror on VDDA; VREF carries the reference diode's own current
+IREFB irg 0 $::iref
 VREF vdda vref 0
 XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
 XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
@@ -222,7 +228,7 @@ end
 # The whole macro's transient. Trapezoidal integration with steps up to 2 ns gave the same
 # transfer codes as gear with steps up to 0.5 ns at tt, ss_cold and ff_hot, in under half the time.
 proc transient {t_stop} {
-    return "option method=trap
+    return "option method=$::method
 tran 0.5n [format %.1fn $t_stop] 0 2n"
 }
 
@@ -236,21 +242,53 @@ save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(r
 "
 }
 
+# FROM THE RELEASE
+# Conversions back to back from the PD release, CONV held high and the weights held in the cells
+# (w_cells). The first frame's INT is expected from the 148th rising edge after the release
+# (synchroniser, WAKE and the zero frame), each next one 44 + 4 k clocks after the one before it
+# (RST, INT, a raw count of about 4 k + 7, END). Each frame's activations are set halfway through
+# the DEINT before it, so a few clocks of error in these estimates leave them stable through
+# every INT. CONV falls in the last frame's INT. Returns {t_end frames}, frames a list of
+# {int_edge k}, t_end 12 clocks after the last frame's expected end.
+proc from_release {words w_cells} {
+    set n [expr {[edge_after $::t_release] + 147}]
+    set_word 0 [lindex $words 0]
+    set_at conv 0 1
+    set frames {}
+    foreach word $words {
+        set k [popcount [expr {$word & $w_cells}]]
+        if {[llength $frames] > 0} {
+            lassign [lindex $frames end] n_prev k_prev
+            set_word [edge [expr {$n_prev + 32 + 2 * $k_prev + 3}]] $word
+            set n [expr {$n_prev + 44 + 4 * $k_prev}]
+        }
+        lappend frames [list $n $k]
+    }
+    set_at conv [edge [expr {$n + 10}]] 0
+    return [list [edge [expr {$n + 44 + 4 * $k + 12}]] $frames]
+}
+
 # TRANSFER
-# k = 16 and 15 on all-ones weights, then a non-uniform pattern and its complement, each pair of
-# conversions back to back. Each write starts once READY is up and the last pair has ended.
-proc transfer {} {
+# From the power-down state with all-ones weights held in the cells, k = 16 requested at the
+# release (its VALID's time is the wake-up figure) and k = 15 after it; then a non-uniform pattern
+# and its complement, written once READY is up, each read by a pair of conversions back to back.
+# After the last clean conversion the supply bench's ripple starts (40 mV peak to peak at the
+# clock rate, 1 ns edges, rising with the clock, on VDDA and VDD) and the last k = 8 conversion
+# is repeated under it: the supply figure is its shift. Slots: {t0 t1 k in_pattern rise role}, role
+# transfer, or ripple for the repeat, which is left out of err_max and pattern_errors.
+proc transfer_events {} {
     reset_events
     set pattern 0x5A3C
     set complement [expr {~$pattern & 0xFFFF}]
-    set plan [list \
-        [list 0xFFFF 0xFFFF 0x7FFF] \
-        [list $pattern 0xFFFF 0x0005] \
-        [list $complement 0xFFFF 0x0004]]
-    set t 1600.0
+    lassign [from_release {0xFFFF 0x7FFF} 0xFFFF] t frames
     set slots {}
+    set rise 1
+    foreach f $frames {
+        lappend slots [list $::t_release $t [lindex $f 1] 0 $rise transfer]
+        incr rise
+    }
     set writes {}
-    foreach step $plan {
+    foreach step [list [list $pattern 0xFFFF 0x0005] [list $complement 0x0004 0xFFFF]] {
         lassign $step w a1 a2
         lappend writes $t
         set t [write_word $t $w]
@@ -258,38 +296,130 @@ proc transfer {} {
         set k2 [popcount [expr {$w & $a2}]]
         set e [edge_after [expr {$t + 25.0}]]
         lassign [convert_pair $e $a1 $k1 $a2 $k2] t0 t_end
-        set in_pattern [expr {$w != 0xFFFF}]
-        lappend slots [list $t0 $t_end $k1 $in_pattern 1] [list $t0 $t_end $k2 $in_pattern 2]
+        lappend slots [list $t0 $t_end $k1 1 1 transfer] [list $t0 $t_end $k2 1 2 transfer]
         set t $t_end
     }
+    # the ripple from 4 clocks ahead of the edge that samples the repeat's CONV
+    set ::transfer_ripple [expr {$t + 20.0}]
+    set e [edge_after [expr {$t + 60.0}]]
+    set t_end [convert $e $a2 90]
+    lappend slots [list [edge $e] $t_end $k2 1 1 ripple]
+    # the repeat's activations are the last clean conversion's
     set ::transfer_slots $slots
     set ::transfer_writes $writes
-    set ::transfer_stop [expr {$t + 10}]
-    set text [header "dewcim transfer: codes at k = 16, 15, 8, 1, 0 through written weights"]
-    append text [supplies {}] [sources] [control_head [expr {$t + 10}]]
+    set ::transfer_stop [expr {$t_end + 10}]
+}
+
+proc transfer {} {
+    transfer_events
+    set text [header "dewcim transfer: wake-up, codes at k = 16, 15, 8, 1, 0 through written weights, supply shift"]
+    append text [supplies [list $::transfer_ripple 10.0]] [sources] [weights_ic 0xFFFF]
+    append text [transfer_control]
+    return $text
+}
+
+# The transfer deck's control section, from .csparam to .end: the run and every figure.
+proc transfer_control {} {
+    set text [control_head $::transfer_stop \
+        " v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vcm) v(xdut.vcasu) v(xdut.ibo)"]
     set j 0
-    foreach w $writes {
+    foreach w $::transfer_writes {
         append text [ready_at $j $w]
         incr j
     }
+    append text [settling_lines]
     append text "let err_max = 0\nlet pattern_errors = 0\n"
     set j 0
-    foreach s $slots {
-        lassign $s t0 t1 k in_pattern rise
+    foreach s $::transfer_slots {
+        lassign $s t0 t1 k in_pattern rise role
         append text [read_code $j $t0 $t1 $rise]
-        append text "let err$j = abs(conv$j - [expr {4 * $k}])
-echo \"code_$j = \$&conv$j\"
+        append text "echo \"code_$j = \$&conv$j\"\n"
+        if {$role eq "transfer"} {
+            append text "let err$j = abs(conv$j - [expr {4 * $k}])
 if err$j gt err_max
   let err_max = err$j
 end
 "
-        if {$in_pattern} {
-            append text "if err$j gt 2\n  let pattern_errors = pattern_errors + 1\nend\n"
+            if {$in_pattern} {
+                append text "if err$j gt 2\n  let pattern_errors = pattern_errors + 1\nend\n"
+            }
+            set clean $j
         }
         incr j
     }
-    append text "echo \"err_max = \$&err_max\"
+    set last [expr {$j - 1}]
+    append text [valid_time 0 64]
+    append text "let supply_shift = abs(conv$last - conv$clean)
+echo \"err_max = \$&err_max\"
 echo \"pattern_errors = \$&pattern_errors\"
+echo \"t_valid_us = \$&t_valid_us\"
+echo \"supply_shift = \$&supply_shift\"
+.endc
+.end
+"
+    return $text
+}
+
+# The wake-up figure from conversion j: its VALID's time from the release, or 99 when its code
+# is more than 2 counts from the expected one.
+proc valid_time {j expected} {
+    return "let t_valid_us = 99
+if abs(conv$j - $expected) le 2
+  let t_valid_us = (tv$j - [format %.3fe-9 $::t_release]) * 1e6
+end
+"
+}
+
+# Each bias line's settling, judged at the zero frame's INT (the 107th rising edge after the
+# release) against the first conversion's (the 148th); prints are for the record, no row.
+proc settling_lines {} {
+    set first [edge_after $::t_release]
+    set t_zero [edge [expr {$first + 106}]]
+    set t_conv [edge [expr {$first + 147}]]
+    set text ""
+    foreach {name node tol} {vbn v(xdut.vbn) 0.1 pg v(xdut.xbias.pg) 0.25 vcasu v(xdut.vcasu) 1.0
+                              ibo v(xdut.ibo) 0.25 vcm v(xdut.vcm) 1.0} {
+        append text [settle $name $node $tol $::t_release $t_zero $t_conv]
+    }
+    return $text
+}
+
+# MODEL POINTS
+# The model bench's transistor run: the transfer points alone, all-ones weights held in the cells,
+# activations 0xFFFF, 0x7FFF, 0x00FF, 0x0001 and 0x0000 back to back from the release, no writes.
+set points_words {0xFFFF 0x7FFF 0x00FF 0x0001 0x0000}
+
+proc points_events {} {
+    reset_events
+    lassign [from_release $::points_words 0xFFFF] t frames
+    set slots {}
+    set rise 1
+    foreach f $frames {
+        lappend slots [list $::t_release $t [lindex $f 1] 0 $rise transfer]
+        incr rise
+    }
+    set ::points_slots $slots
+    set ::points_stop [expr {$t + 10}]
+}
+
+proc model_points {} {
+    points_events
+    set text [header "dewcim model points: codes at k = 16, 15, 8, 1, 0 back to back from the release"]
+    append text [supplies {}] [sources] [weights_ic 0xFFFF] [control_head $::points_stop]
+    append text "let err_max = 0\n"
+    set j 0
+    foreach s $::points_slots {
+        lassign $s t0 t1 k in_pattern rise
+        append text [read_code $j $t0 $t1 $rise]
+        append text "echo \"code_$j = \$&conv$j\"
+let err$j = abs(conv$j - [expr {4 * $k}])
+if err$j gt err_max
+  let err_max = err$j
+end
+"
+        incr j
+    }
+    append text "echo \"err_max = \$&err_max\"
 .endc
 .end
 "
@@ -337,44 +467,6 @@ proc full_scale_from_pd {title saves t_stop} {
 set num_threads=1
 save $saves
 [transient $t_stop]
-"
-    return $text
-}
-
-# WAKEUP
-# From the power-down state (operating point with PD high), release, then a k = 16 conversion
-# requested from the start. The figure is the time of the first VALID if its code is within 2
-# counts of 64; otherwise it is 99 (a second frame would end after 3 us anyway).
-proc wakeup {} {
-    set text [full_scale_from_pd "dewcim wakeup: PD release to a valid k = 16 code" \
-        "v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vbn) v(xdut.xbias.pg) v(xdut.vcm) v(xdut.vcasu) v(xdut.ibo)" 3100.0]
-    # zero frame INT from the 107th rising edge after release, the first conversion's from the 148th
-    set first [edge_after $::t_release]
-    set t_zero [edge [expr {$first + 106}]]
-    set t_conv [edge [expr {$first + 147}]]
-    foreach {name node tol} {vbn v(xdut.vbn) 0.1 pg v(xdut.xbias.pg) 0.25 vcasu v(xdut.vcasu) 1.0
-                              ibo v(xdut.ibo) 0.25 vcm v(xdut.vcm) 1.0} {
-        append text [settle $name $node $tol $::t_release $t_zero $t_conv]
-    }
-    append text "meas tran tv when v(valid)=\$&vh rise=1
-let code = 0
-let win = (time gt (tv + 2e-9)) * (time lt (tv + 8e-9))
-"
-    for {set b 0} {$b < 7} {incr b} {
-        append text "let bit$b = vecmax(v(code$b) * win)
-if bit$b gt vh
-  let code = code + [expr {1 << $b}]
-end
-"
-    }
-    append text "echo \"code_first = \$&code\"
-let t_valid_us = 99
-if abs(code - 64) le 2
-  let t_valid_us = (tv - [format %.3fe-9 $::t_release]) * 1e6
-end
-echo \"t_valid_us = \$&t_valid_us\"
-.endc
-.end
 "
     return $text
 }
@@ -670,15 +762,32 @@ echo \"bit_errors = \$&bit_errors\"
 }
 
 
-# THE MODEL'S TRANSFER BENCH
-# The same events and slots as the transfer deck, for the model (model/dewcim_macro.sv): each
-# input changes at the middle of its deck source's 100 ps edge, the clock rises at 5 ns + 10 ns n.
-# Code j is the one the rise-th VALID at or after the slot's start carries (read 2 ns after it
-# rose, as the deck reads it 2 to 8 ns after), and VALID must come before the slot ends. READY
-# must be high at each write. Prints code_j, err_max and pattern_errors as the deck does.
+# THE MODEL'S BENCHES
+# The same events and slots as a deck, for the model (model/dewcim_macro.sv): each input changes
+# at the middle of its deck source's 100 ps edge, the clock rises at 5 ns + 10 ns n, and the
+# weights start as the deck's cells hold them. Code j is the one the rise-th VALID at or after
+# the slot's start carries (read 2 ns after it rose, as the deck reads it 2 to 8 ns after), and
+# VALID must come before the slot ends. READY must be high at each write. With a ripple start
+# (ns) the model's 40 mV clock-rate ripple is on from then. Prints code_j, err_max and
+# pattern_errors over the transfer slots, and supply_shift for a ripple slot against the last
+# transfer slot before it.
 proc model_transfer_tb {} {
+    transfer_events
+    return [model_tb model_transfer_tb \
+        "transfer bench: codes at k = 16, 15, 8, 1, 0 through written weights, k = 8 under a ripple" \
+        "the transfer deck's events" $::transfer_slots $::transfer_writes $::transfer_stop \
+        $::transfer_ripple]
+}
+
+proc model_points_tb {} {
+    points_events
+    return [model_tb model_points_tb \
+        "points bench: codes at k = 16, 15, 8, 1, 0 back to back from the release" \
+        "the model points deck's events" $::points_slots {} $::points_stop {}]
+}
+
+proc model_tb {module title source slots writes stop ripple} {
     global events
-    transfer
     set names {rst_n pd conv d we}
     set all {}
     foreach s $names {
@@ -688,14 +797,13 @@ proc model_transfer_tb {} {
         foreach p $events(a$i) { lappend all [list [lindex $p 0] "a\[$i\]" [lindex $p 1]] }
         foreach p $events(wl$i) { lappend all [list [lindex $p 0] "wl\[$i\]" [lindex $p 1]] }
     }
-    set text "// dewcim model transfer bench: codes at k = 16, 15, 8, 1, 0 through written weights
-// Generated by scripts/gen_benches.tcl from the transfer deck's events; edit the script, not
-// this file. Run with the model and the controller's RTL; +params=FILE sets the model's
-// parameters.
+    set text "// dewcim model $title
+// Generated by scripts/gen_benches.tcl from $source; edit the script, not this file.
+// Run with the model and the controller's RTL; +params=FILE sets the model's parameters.
 
 `timescale 1ns / 1ps
 
-module model_transfer_tb;
+module $module;
 
   reg         clk = 1'b0;
   reg         rst_n, pd, conv, d, we;
@@ -714,9 +822,13 @@ module model_transfer_tb;
     forever begin clk = 1'b1; #[format %g [expr {$::tclk / 2}]]; clk = 1'b0; #[format %g [expr {$::tclk / 2}]]; end
   end
 
-  // the inputs, each at its deck source's edge
+  // the weights held in the cells, the ripple, and the inputs, each at its deck source's edge
   initial begin
+    dut.w = 16'hFFFF;
 "
+    if {$ripple ne ""} {
+        append text [format "    dut.ripple_mv = 40.0;\n    dut.ripple_start_ns = %.3f;\n" $ripple]
+    }
     set now 0.0
     foreach e [lsort -real -index 0 $all] {
         lassign $e t sig v
@@ -742,7 +854,7 @@ module model_transfer_tb;
   // READY at each write
   integer errors = 0;
 "
-    foreach w $::transfer_writes {
+    foreach w $writes {
         append text [format "  initial begin #%.3f; if (ready !== 1'b1) begin \$display(\"error: weights written at %.1f ns while READY is low\"); errors = errors + 1; end end\n" $w $w]
     }
     append text "
@@ -761,24 +873,33 @@ module model_transfer_tb;
       end
   endfunction
 
-  integer c, err, err_max, pattern_errors;
+  integer c, c_clean, err, err_max, pattern_errors, shift;
   initial begin
-    #[format %.3f $::transfer_stop];
+    #[format %.3f $stop];
     err_max = 0;
     pattern_errors = 0;
+    c_clean = -1;
 "
     set j 0
-    foreach s $::transfer_slots {
-        lassign $s t0 t1 k in_pattern rise
+    foreach s $slots {
+        lassign $s t0 t1 k in_pattern rise role
         append text [format "    c = slot_code(%.3f, %.3f, %d);\n" $t0 $t1 $rise]
         append text "    if (c < 0) begin \$display(\"error: conversion $j gave no VALID within its slot\"); errors = errors + 1; end
     \$display(\"code_$j = %0d\", c);
-    // a missing conversion is a miss by the whole range
+"
+        if {$role eq "transfer"} {
+            append text "    // a missing conversion is a miss by the whole range
     err = (c < 0) ? 127 : (c > [expr {4 * $k}]) ? c - [expr {4 * $k}] : [expr {4 * $k}] - c;
     if (err > err_max) err_max = err;
+    c_clean = c;
 "
-        if {$in_pattern} {
-            append text "    if (err > 2) pattern_errors = pattern_errors + 1;\n"
+            if {$in_pattern} {
+                append text "    if (err > 2) pattern_errors = pattern_errors + 1;\n"
+            }
+        } else {
+            append text "    shift = (c < 0 || c_clean < 0) ? 127 : (c > c_clean) ? c - c_clean : c_clean - c;
+    \$display(\"supply_shift = %0d\", shift);
+"
         }
         incr j
     }
@@ -793,23 +914,37 @@ endmodule
     return $text
 }
 
-foreach bench {transfer wakeup power supply powerdown memory demo} {
-    set f [open [file join $out $bench.sp] w]
-    puts -nonewline $f [$bench]
-    close $f
-}
-set f [open [file join $out model_transfer_tb.sv] w]
-puts -nonewline $f [model_transfer_tb]
-close $f
-if {$sweep ne ""} {
-    file mkdir $sweep
-    foreach {name period phase through_zero} $sweep_cases {
-        set f [open [file join $sweep supply_$name.sp] w]
-        puts -nonewline $f [supply $period $phase $through_zero \
-            [sweep_title $period $phase $through_zero]]
+# MAIN
+proc main {out sweep} {
+    foreach bench {transfer model_points power powerdown memory demo} {
+        set f [open [file join $out $bench.sp] w]
+        puts -nonewline $f [$bench]
         close $f
     }
-    set f [open [file join $sweep supply.toml] w]
-    puts -nonewline $f [sweep_config]
-    close $f
+    foreach bench {model_transfer_tb model_points_tb} {
+        set f [open [file join $out $bench.sv] w]
+        puts -nonewline $f [$bench]
+        close $f
+    }
+    if {$sweep ne ""} {
+        file mkdir $sweep
+        foreach {name period phase through_zero} $::sweep_cases {
+            set f [open [file join $sweep supply_$name.sp] w]
+            puts -nonewline $f [supply $period $phase $through_zero \
+                [sweep_title $period $phase $through_zero]]
+            close $f
+        }
+        set f [open [file join $sweep supply.toml] w]
+        puts -nonewline $f [sweep_config]
+        close $f
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    lassign $argv out sweep
+    if {$out eq "" || [llength $argv] > 2} {
+        puts stderr "usage: gen_benches.tcl OUTDIR ?SWEEPDIR?"
+        exit 2
+    }
+    main $out $sweep
 }

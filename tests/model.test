@@ -67,17 +67,17 @@ proc model_run {params} {
     file copy $params [file join $dir params.txt]
     set log [run_model_transfer $::root $dir]
     set codes {}
-    for {set j 0} {$j < 6} {incr j} { lappend codes [figure $log code_$j model.log] }
+    for {set j 0} {$j < 7} {incr j} { lappend codes [figure $log code_$j model.log] }
     list $codes [figure $log err_max model.log]
 }
 
 test model-exact {Id = 8 Iu without noise: codes 4k exactly} -body {
     model_run [file join $cases exact.txt]
-} -result {{64 60 32 4 32 0} 0}
+} -result {{64 60 32 4 0 32 32} 0}
 
 test model-gain-half {Id doubled: every code halves, k = 16 reads 32} -body {
     model_run [file join $cases gain_half.txt]
-} -result {{32 30 16 2 16 0} 32}
+} -result {{32 30 16 2 0 16 16} 32}
 
 test model-slow-pg {Id's line settling for 4 us: Id is still low at the first conversions,
     so they count too long} -body {
