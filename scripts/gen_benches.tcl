@@ -12,6 +12,7 @@ set t_release 20.0   ;# ns, PD falls
 set t_first 5.0      ;# ns, first rising clock edge
 set iref 2u          ;# the bench's reference current (make iref-sweep moves it)
 set method trap      ;# integration method of the whole-macro transients
+set xtrtol ""        ;# trtol kept with XSPICE devices present ("": ngspice's own choice, 1)
 
 # rising clock edge n, in ns
 proc edge {n} { return [expr {$::t_first + $n * $::tclk}] }
@@ -233,25 +234,28 @@ tran 0.5n [format %.1fn $t_stop] 0 2n"
 }
 
 proc control_head {tstop {more_saves ""}} {
+    set keep [expr {$::xtrtol eq "" ? "" : "set xtrtol=$::xtrtol\n"}]
     return "
 .csparam vh={vdig/2}
 .control
 set num_threads=1
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VREF)$more_saves
+${keep}save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ready) v(pd) i(VDDA0) i(VREF)$more_saves
 [transient $tstop]
 "
 }
 
 # FROM THE RELEASE
 # Conversions back to back from the PD release, CONV held high and the weights held in the cells
-# (w_cells). The first frame's INT is expected from the 148th rising edge after the release
-# (synchroniser, WAKE and the zero frame), each next one 44 + 4 k clocks after the one before it
-# (RST, INT, a raw count of about 4 k + 7, END). Each frame's activations are set halfway through
-# the DEINT before it, so a few clocks of error in these estimates leave them stable through
-# every INT. CONV falls in the last frame's INT. Returns {t_end frames}, frames a list of
-# {int_edge k}, t_end 12 clocks after the last frame's expected end.
+# (w_cells). The zero frame's INT starts on the 107th rising edge after the release (synchroniser,
+# WAKE, RST), and a frame lasts 48 + 4 k clocks (RST, INT, END and a raw count of 4 k + 11 at
+# typical, the zero code's 11 clocks being the pedestal's 4 and the comparator's offset and
+# latency), so the first conversion's INT starts on the 155th. Each frame's activations are set
+# halfway through the DEINT before it and CONV falls halfway through the last frame's INT, so a
+# few clocks of error in these estimates leave them stable where they are read. Returns
+# {t_end frames}, frames a list of {int_edge k}, t_end 12 clocks after the last frame's
+# expected end.
 proc from_release {words w_cells} {
-    set n [expr {[edge_after $::t_release] + 147}]
+    set n [expr {[edge_after $::t_release] + 154}]
     set_word 0 [lindex $words 0]
     set_at conv 0 1
     set frames {}
@@ -259,13 +263,13 @@ proc from_release {words w_cells} {
         set k [popcount [expr {$word & $w_cells}]]
         if {[llength $frames] > 0} {
             lassign [lindex $frames end] n_prev k_prev
-            set_word [edge [expr {$n_prev + 32 + 2 * $k_prev + 3}]] $word
-            set n [expr {$n_prev + 44 + 4 * $k_prev}]
+            set_word [edge [expr {$n_prev + 32 + 2 * $k_prev + 5}]] $word
+            set n [expr {$n_prev + 48 + 4 * $k_prev}]
         }
         lappend frames [list $n $k]
     }
-    set_at conv [edge [expr {$n + 10}]] 0
-    return [list [edge [expr {$n + 44 + 4 * $k + 12}]] $frames]
+    set_at conv [edge [expr {$n + 16}]] 0
+    return [list [edge [expr {$n + 48 + 4 * $k + 12}]] $frames]
 }
 
 # TRANSFER
@@ -371,11 +375,11 @@ end
 }
 
 # Each bias line's settling, judged at the zero frame's INT (the 107th rising edge after the
-# release) against the first conversion's (the 148th); prints are for the record, no row.
+# release) against the first conversion's (the 155th); prints are for the record, no row.
 proc settling_lines {} {
     set first [edge_after $::t_release]
     set t_zero [edge [expr {$first + 106}]]
-    set t_conv [edge [expr {$first + 147}]]
+    set t_conv [edge [expr {$first + 154}]]
     set text ""
     foreach {name node tol} {vbn v(xdut.vbn) 0.1 pg v(xdut.xbias.pg) 0.25 vcasu v(xdut.vcasu) 1.0
                               ibo v(xdut.ibo) 0.25 vcm v(xdut.vcm) 1.0} {

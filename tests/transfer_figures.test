@@ -16,7 +16,7 @@ file mkdir $tmp
 # the repeat under the ripple. VALID crosses half the supply half-way up its 0.1 ns edge, so
 # a VALID typed at 2555 ns is read at 2555.05 ns.
 
-set valid_ns {2555 3600 4600 5100 5900 6500 7400}
+set valid_ns {2555 3700 4700 5200 6000 6600 7500}
 
 # A stand-in for dewcim_macro with the nodes that the control section reads: VALID pulses of
 # 10 ns at the given times, each code on the bits from 1 ns before its VALID, READY high unless
@@ -112,7 +112,7 @@ test wakeup-code-edge {a first code 2 counts from 64, above and below, still cou
 } -result {{0 2.53505} {0 2.53505}}
 
 test wakeup-time {the figure follows the first VALID, not a later one} -body {
-    pick [run wake_time {64 60 32 4 0 32 32} {1530 3600 4600 5100 5900 6500 7400}] t_valid_us
+    pick [run wake_time {64 60 32 4 0 32 32} {1530 3700 4700 5200 6000 6600 7500}] t_valid_us
 } -result {0 1.51005}
 
 test shift-both-ways {the ripple's shift is its size, whichever way the code moves} -body {
@@ -139,16 +139,16 @@ test pattern-errors-count {codes more than 2 counts off in the written pattern a
 
 # MISSING OR GARBLED INPUT
 test missing-valid {a conversion without VALID fails the run} -body {
-    lassign [run missing {64 60 32 4 0 32} {2555 3600 4600 5100 5900 6500}] status figures
+    lassign [run missing {64 60 32 4 0 32} {2555 3700 4700 5200 6000 6600}] status figures
     list $status [dict exists $figures supply_shift]
 } -result {1 0}
 
 test ready-low {weights written while READY is low fail the run} -body {
-    lindex [run ready_low {64 60 32 4 0 32 32} "" 3735] 0
+    lindex [run ready_low {64 60 32 4 0 32 32} "" 3885] 0
 } -result 1
 
 test valid-late {a VALID after its slot's end fails the run} -body {
-    lindex [run late {64 60 32 4 0 32 32} {2555 3760 4600 5100 5900 6500 7400}] 0
+    lindex [run late {64 60 32 4 0 32 32} {2555 3900 4700 5200 6000 6600 7500}] 0
 } -result 1
 
 test garbled-code-pin {a code bit the deck cannot read fails the run} -body {
