@@ -25,6 +25,8 @@
 //                    inside a frame starts nothing
 //   r3_back_to_back  R3: CONV held high for five frames: one VALID each with its right code,
 //                    READY low and no IDLE between them
+//   cmp_clear        DR4: PD, RST_N and RST each rising 0.5 ns after a CLKC edge whose decision
+//                    is a trip still on its way to CMP: CMP stays 0 inside the clear
 //
 // Watched on every falling edge, in whichever case runs: RST (rst_int) high exactly in PD,
 // WAKE, RST and IDLE; READY high exactly in IDLE; VALID one clock wide and only in END; CODE
@@ -560,6 +562,64 @@ module ctrl_tb;
     end_case;
   endtask
 
+  // The comparator's SR latch is cleared by CLR = RST and by PD, so a decision taken at a CLKC
+  // edge just before the clear must not reach CMP inside it. The clear rises 0.5 ns after the
+  // edge that follows the trip (DEINT to END: the comparator is still clocked there and VOUT is
+  // still past its threshold, so that decision is a trip too), within t_cmp of the edge. The
+  // controller never raises RST alone that close to a clocked edge, so that case forces the
+  // model's RST line high for 4 ns.
+  localparam int BY_PD = 0, BY_RST_N = 1, BY_RST = 2;
+
+  task automatic clear_after_trip(input int by);
+    string how = by == BY_PD ? "pd" : by == BY_RST_N ? "rst_n" : "rst";
+    bit ok;
+    int bad;
+    write_weights(16'hFFFF);
+    start(16'hFFFF);
+    wait_at(S_DEINT, T_LAT, T_RST_LONG + T_INT + T_LAT + 2, ok);
+    check(ok, {how, ": DEINT not reached"});
+    ok = 0;
+    for (int i = 0; i < T_DEINT_MAX && !ok; i++) begin
+      @(posedge clk);
+      #4.9;
+      ok = dut.cmp === 1'b1;
+    end
+    check(ok, {how, ": no trip in DEINT"});
+    check(state() == S_DEINT && dut.u_ctrl.cmp_en === 1'b1 && dut.v_out < dut.v_th_mv * 1e-3,
+          {how, ": the edge after the trip is not a clocked trip"});
+    @(posedge clk);
+    #0.5;
+    if (by == BY_PD) pd = 1'b1;
+    else if (by == BY_RST_N) rst_n = 1'b0;
+    else force dut.rst_int = 1'b1;
+    bad = 0;
+    for (int j = 0; j < 8; j++) begin  // 1.0 to 4.5 ns after the edge
+      #0.5;
+      bad += dut.cmp !== 1'b0;
+    end
+    check(bad == 0, $sformatf("%s: CMP not 0 at %0d of 8 samples inside the clear", how, bad));
+    if (by == BY_RST) release dut.rst_int;
+    else begin
+      repeat (5) begin
+        tick;
+        check(dut.cmp === 1'b0, {how, ": CMP not 0 inside the clear"});
+      end
+      pd = 1'b0;
+      rst_n = 1'b1;
+    end
+    wait_ready(2 * T_WAKE + 2 * FRAME_MAX, ok);
+    check(ok, {how, ": READY did not return"});
+  endtask
+
+  task automatic case_cmp_clear;
+    begin_case("cmp_clear");
+    clear_after_trip(BY_PD);
+    clear_after_trip(BY_RST_N);
+    clear_after_trip(BY_RST);
+    convert(16'h00FF, "k = 8 after the clears");
+    end_case;
+  endtask
+
   // ---------------------------------------------------------------- run
 
   initial begin
@@ -574,6 +634,7 @@ module ctrl_tb;
     case_dr7_pd(S_DEINT, 20, 1'b1, "dr7_pd_deint_clock_stopped");
     case_r3_ready;
     case_r3_back_to_back;
+    case_cmp_clear;
     $display("ctrl_bench: %0d codes checked against 4 x popcount(W & A), worst difference %0d",
              n_codes, worst_err);
     $display("failures = %0d", total_fails);

@@ -8,19 +8,21 @@
 //                 k = popcount(W & A) while INT_ROWS, PED and DEINT from the controller
 //   bias wake-up  s(t) = 1 - exp(-(t - t_on) / tau), tau = t_settle / ln(500): each line
 //                 enters its 0.2 % band t_settle after the analog release t_on
-//   reset         V = 0 while RST; at its release V = V_inj (the switch's injection) + n_rst
+//   reset         V = 0 while RST; at its release V = V_inj (the switch's injection)
 //   comparator    at each CLKC edge (a clock edge with CMP_EN high before it), the decision
-//                 CMP = (V < V_th + c_sup Vpp), seen by the controller on the next edge;
-//                 V_th is the effective threshold against VCM as the integrator's output
-//                 sees it (offsets and kick together), c_sup Vpp the offset that a clock-rate
-//                 supply ripple of Vpp peak to peak adds at the decisions
+//                 CMP = (V < V_th + c_sup Vpp), which reaches CMP t_cmp later and is seen by
+//                 the controller on the next edge; V_th is the effective threshold against
+//                 VCM as the integrator's output sees it (offsets and kick together), c_sup Vpp
+//                 the offset that a clock-rate supply ripple of Vpp peak to peak adds at the
+//                 decisions. RST and PD clear CMP to 0 and drop a decision still on its way.
 //   noise         one Gaussian draw a frame at DEINT's start, sigma = noise_counts counts
-//                 (one count = Id T / Cf at T = 10 ns), seeded
+//                 (one count = Id T / Cf at T = 10 ns), seeded; it stands for the reset's kT/Cf
+//                 and the integration's noise together, so the release adds none of its own
 //
 // Every parameter below has its unit and the block simulation of benches/model_params.tcl
-// that gives it; the defaults are typical figures (tt, 1.2 V, 27 C) from that bench. A
-// parameter file (+params=FILE, lines "name = value") replaces them; +seed=N seeds the noise,
-// +ripple_mv=V and +ripple_start_ns=T turn the ripple on from T.
+// that gives it; the defaults are model_params's figures at tt (1.2 V, 27 C), as that bench
+// printed them. A parameter file (+params=FILE, lines "name = value") replaces them;
+// +seed=N seeds the noise, +ripple_mv=V and +ripple_start_ns=T turn the ripple on from T.
 //
 // Names a bench may reach: u_ctrl (the controller), cmp (its comparator input, may be
 // forced), w (the stored weights), v_out (VOUT - VCM in volts).
@@ -42,19 +44,21 @@ module dewcim_macro (
     output wire        ready
 );
 
-  // PARAMETERS (name, unit, block simulation that gives it)
-  real iu_na        = 100.4;  // nA, unit branch current into SUM: column + bias, DC, (I16 - Iped) / 16
-  real iped_na      = 100.2;  // nA, pedestal branch current into SUM: column + bias, DC
-  real id_na        = 801.0;  // nA, de-integration current out of SUM: bias, DC, DEINT high
-  real cf_pf        = 2.19;   // pF, Cf: VOUT's slope under a known branch current, integrator
-  real v_inj_mv     = 9.0;    // mV, VOUT - VCM after the reset switch's release, integrator
-  real v_th_mv      = -0.3;   // mV, comparator trip point against VCM on a slow falling ramp
-  real t_cmp_ns     = 1.5;    // ns, CLKC edge to CMP at that trip
-  real t_set_u_us   = 0.45;   // us, VBN (the unit current's line) into its 0.2 % band, bias start-up
-  real t_set_d_us   = 0.75;   // us, PG (the de-integration current's line) into its band
-  real c_sup        = 0.0;    // mV per mV, threshold shift per mV peak to peak of a clock-rate
-                              // supply ripple, in the supply bench's phase: ramp with and without
-  real noise_counts = 0.08;   // count rms at the end of a full-scale integration, .noise estimate
+  // PARAMETERS (name, unit, block simulation that gives it). Defaults: model_params's figures
+  // at tt, from `signoff sim signoff/dewcim.toml model_params --corner tt --samples 0` (the
+  // column extracted, the other blocks schematic)
+  real iu_na        = 99.186;   // nA, unit branch current into SUM: column + bias, DC, (I16 - Iped) / 16
+  real iped_na      = 99.212;   // nA, pedestal branch current into SUM: column + bias, DC
+  real id_na        = 794.99;   // nA, de-integration current out of SUM: bias, DC, DEINT high
+  real cf_pf        = 2.206;    // pF, Cf: AC run on a copy of the integrator's cap_cmim
+  real v_inj_mv     = 0.85853;  // mV, VOUT - VCM 5 clocks after the reset switch's release
+  real v_th_mv      = 0.20409;  // mV, comparator trip point against VCM on a slow falling ramp
+  real t_cmp_ns     = 1.7539;   // ns, CLKC edge to CMP at that trip
+  real t_set_u_us   = 0.53504;  // us, VBN (the unit current's line) into its 0.2 % band, bias start-up
+  real t_set_d_us   = 0.71604;  // us, PG (the de-integration current's line) into its band
+  real c_sup        = 0.007725; // mV per mV, threshold shift per mV peak to peak of a clock-rate
+                                // supply ripple, in the supply bench's phase: ramp with and without
+  real noise_counts = 0.07528;  // count rms at the end of a full-scale integration, .noise estimate
 
   // stimulus settings, not parameters of the circuit
   real ripple_mv       = 0.0;   // peak-to-peak clock-rate ripple on the supplies
@@ -190,16 +194,28 @@ module dewcim_macro (
 
   // THE COMPARATOR: clocked by CLKC = CLK gated by CMP_EN (taken before the edge, as the kit's
   // clock gate latches it while CLK is low); cleared to 'above' by RST and PD
-  real v_thr;
+  real  v_thr;
+  logic decision;
+  logic pending = 1'b0;  // a decision on its way to CMP
   always @(posedge clk) begin
     if (cmp_en && !rst_int && !pd_a) begin
       advance();
       v_thr = (v_th_mv + (($realtime >= ripple_start_ns) ? c_sup * ripple_mv : 0.0)) * 1e-3;
-      cmp <= #(t_cmp_ns) (v_out < v_thr);
+      decision = v_out < v_thr;
+      pending = 1'b1;
+      #(t_cmp_ns);  // t_cmp_ns < 5: back before the next edge
+      if (pending) cmp = decision;
+      pending = 1'b0;
     end
   end
+
+  // The SR latch's clear dominates its set: a decision still on its way when RST or PD rises
+  // is dropped, so CMP stays 0 inside the clear whatever was scheduled before it.
   always @(rst_int or pd_a)
-    if (rst_int || pd_a) cmp = 1'b0;
+    if (rst_int || pd_a) begin
+      cmp = 1'b0;
+      pending = 1'b0;
+    end
   initial cmp = 1'b0;
 
 endmodule
