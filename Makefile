@@ -11,7 +11,7 @@ KLAYOUT ?= klayout
 
 CTRL_SV := rtl/dewcim_ctrl_cosim.sv rtl/dewcim_ctrl.sv
 
-.PHONY: all test own-tests demo plot-wakeup plot-noise crossings supply-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot
+.PHONY: all test own-tests demo plot-wakeup plot-noise crossings supply-sweep clean model linearity ctrl-bench ctrl-reset flow layout plot results
 
 all: build/dewcim_ctrl_cosim.so layout
 
@@ -62,6 +62,12 @@ test: all
 	tclsh scripts/bench_times.tcl build/signoff || status=1; \
 	echo "own tests: $$(tail -1 build/own-tests.log)"; printf "$$verdicts\n" | sed '/^$$/d'; \
 	exit $$status
+
+# doc/results.md, every row of the last `make test` run's two configurations (their spec/
+# values.csv and table.md under build/signoff); run it after a whole sign-off, never alone.
+results:
+	tclsh scripts/results_table.tcl doc/results.md signoff/dewcim.toml build/signoff/dewcim/spec \
+	  signoff/dewcim_column.toml build/signoff/dewcim_column/spec
 
 # The supply ripple at each phase and rate of sweep/supply.toml, at every corner, worst corners
 # first; one worker a core of the CPU affinity (or WORKERS=N). Writes doc/supply-sweep.md.
