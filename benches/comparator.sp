@@ -1,19 +1,23 @@
 dewcim_comparator decision bench: threshold, hysteresis and kick on the integrator's own output
 
 * INP is the integrator's VOUT (bias block, column and integrator as in the macro, with its wire
-* loads) and INN the bias block's VCM line. After a 10-clock reset, VOUT is moved by steering
+* loads) and INN the bias block's VCM line. After a 5-clock reset, VOUT is moved by steering
 * currents into SUM: one unit alone gives a slow ramp of about 0.45 mV (0.12 count) a clock
-* upward; seven units and the 8x leg together a net Iu, the same slope downward.
-*   clock   0 - 10    reset, CLR high
-*   clock  10 - 40    lift (1 unit): the reset leaves VOUT within a few mV of VCM, so the
-*                     ramp down starts about 13 mV higher
-*   clock  40 - 85    ramp down through VCM (7 units and the leg): threshold, hold, trip
-*   clock  85 - 93    static below VCM (nothing steered into SUM): kick of tripped decisions
-*   clock  93 - 133   ramp up through VCM (1 unit), no clear: release
-*   clock 133 - 141   static above VCM: kick of released decisions
+* upward; seven units and the 8x leg together a net Iu, the same slope downward. Each ramp
+* starts a few mV from VCM: over tt, ss_cold and ff_hot the ramp down trips after 10 to 15
+* decisions and runs on 6 to 11 past its first trip, the ramp up releases after 19 to 21 and runs
+* on 8 to 10. Where a ramp meets the threshold within its 0.45 mV step sets the first trip's
+* overdrive, and so its decision time: a ramp that starts elsewhere lands elsewhere in the step.
+*   clock  0 -  5    reset, CLR high
+*   clock  5 - 15    lift (1 unit): the reset leaves VOUT within a few mV of VCM, so the ramp
+*                    down starts 3 to 8 mV higher
+*   clock 15 - 40    ramp down through VCM (7 units and the leg): threshold, hold, trip
+*   clock 40 - 48    static below VCM (nothing steered into SUM): kick of tripped decisions
+*   clock 48 - 77    ramp up through VCM (1 unit), no clear: release
+*   clock 77 - 85    static above VCM: kick of released decisions
 * CLK rises at 5 ns + 10 ns n; the controls change 0.5 ns after a rising edge, as from the
-* controller. The clock reaches CLKC through a kit buffer and the kit clock gate from clock 44
-* on, once the lift is done.
+* controller. The clock reaches CLKC through a kit buffer and the kit clock gate from clock 19
+* on, once the ramp down has settled, to clock 85; PD rises 3 ns after that last edge.
 
 .param tr = 0.1n
 
@@ -31,27 +35,27 @@ XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
 XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
 VIREF iref_m iref 0
 
-* CLOCK, kit buffer and clock gate: CLKC runs from clock 44 to clock 141
+* CLOCK, kit buffer and clock gate: CLKC runs from clock 19 to clock 85
 Vs_clk s_clk 0 pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
 xb_clk clk s_clk vdd vss sg13g2_buf_1
-Vs_gate s_gate 0 pwl(0 0 435.5n 0 {435.5n+tr} {vdig} 1415.5n {vdig} {1415.5n+tr} 0)
+Vs_gate s_gate 0 pwl(0 0 185.5n 0 {185.5n+tr} {vdig} 855.5n {vdig} {855.5n+tr} 0)
 xb_gate gate s_gate vdd vss sg13g2_buf_1
 xcg clkc clk gate vdd vss sg13g2_lgcp_1
 
 * CONTROLS, kit buffers; RST (= CLR) through the kit's 4x buffer as in the macro
 Vs_low s_low 0 0
-Vs_rst s_rst 0 pwl(0 {vdig} 105.5n {vdig} {105.5n+tr} 0)
+Vs_rst s_rst 0 pwl(0 {vdig} 55.5n {vdig} {55.5n+tr} 0)
 xb_rst rst s_rst vdd vss sg13g2_buf_4
-Vs_pd s_pd 0 pwl(0 0 1418n 0 {1418n+tr} {vdig})
+Vs_pd s_pd 0 pwl(0 0 858n 0 {858n+tr} {vdig})
 xb_pd pd s_pd vdd vss sg13g2_buf_1
 xb_assist assist s_low vdd vss sg13g2_buf_1
 xb_ped ped s_low vdd vss sg13g2_buf_1
-Vs_deint s_deint 0 pwl(0 0 405.5n 0 {405.5n+tr} {vdig} 855.5n {vdig} {855.5n+tr} 0)
+Vs_deint s_deint 0 pwl(0 0 155.5n 0 {155.5n+tr} {vdig} 405.5n {vdig} {405.5n+tr} 0)
 xb_deint deint s_deint vdd vss sg13g2_buf_1
 * units 1 to 6 with the leg on the way down; unit 0 on the lift and both ramps
-Vs_down s_down 0 pwl(0 0 405.5n 0 {405.5n+tr} {vdig} 855.5n {vdig} {855.5n+tr} 0)
-Vs_up s_up 0 pwl(0 0 105.5n 0 {105.5n+tr} {vdig} 855.5n {vdig} {855.5n+tr} 0
-+ 935.5n 0 {935.5n+tr} {vdig} 1335.5n {vdig} {1335.5n+tr} 0)
+Vs_down s_down 0 pwl(0 0 155.5n 0 {155.5n+tr} {vdig} 405.5n {vdig} {405.5n+tr} 0)
+Vs_up s_up 0 pwl(0 0 55.5n 0 {55.5n+tr} {vdig} 405.5n {vdig} {405.5n+tr} 0
++ 485.5n 0 {485.5n+tr} {vdig} 775.5n {vdig} {775.5n+tr} 0)
 xb_ae0 ae0 s_up vdd vss sg13g2_buf_1
 xb_ae1 ae1 s_down vdd vss sg13g2_buf_1
 xb_ae2 ae2 s_down vdd vss sg13g2_buf_1
@@ -97,7 +101,7 @@ CW_CMP cmp vss 10f
 .control
 set num_threads=1
 save v(clkc) v(cmp) v(vout) v(vcm) i(VDDC)
-tran 0.1n 1.6u
+tran 0.1n 1040n
 let th = 0.5*vlogic
 let x = v(vout) - v(vcm)
 let vo = v(vout)
@@ -105,8 +109,8 @@ let vo = v(vout)
 * DECISIONS
 * The decision of clock n evaluates from its rising CLKC edge; x is read at that edge and CMP
 * 4.5 ns after it. Vectors are indexed by clock.
-let nfirst = 44
-let nlast = 141
+let nfirst = 19
+let nlast = 85
 let td = vector(nlast + 1)
 let xd = vector(nlast + 1)
 let cd = vector(nlast + 1)
@@ -124,25 +128,25 @@ while r le nlast - nfirst + 1
 end
 let xd_mv = xd * 1e3
 print td xd_mv cd > decisions.txt
-* the first CLKC edge must be clock 44's and the last clock 141's
+* the first CLKC edge must be clock 19's and the last clock 85's
 let t_first_ns = td[nfirst] * 1e9
 let t_last_ns = td[nlast] * 1e9
-if abs(t_first_ns - 445.2) gt 1
-  echo "error: first CLKC edge at $&t_first_ns ns, expected near 445 ns"
+if abs(t_first_ns - 195.2) gt 1
+  echo "error: first CLKC edge at $&t_first_ns ns, expected near 195 ns"
   quit 1
 end
-if abs(t_last_ns - 1415.2) gt 1
-  echo "error: last CLKC edge at $&t_last_ns ns, expected near 1415 ns"
+if abs(t_last_ns - 855.2) gt 1
+  echo "error: last CLKC edge at $&t_last_ns ns, expected near 855 ns"
   quit 1
 end
 
-* RAMP DOWN, clocks 44 to 85, after a clear: threshold, hold and trip
+* RAMP DOWN, clocks 19 to 40, after a clear: threshold, hold and trip
 * hold: no trip at 0.25 count above VCM; trip: tripped at every decision 0.25 count below
 let hold_high = 1
 let trip_low = 1
 let ntrip = -1
-let n = 44
-while n le 85
+let n = 19
+while n le 40
   if xd[n] gt 0.9e-3
     if cd[n] gt 0.5
       let hold_high = 0
@@ -160,8 +164,8 @@ while n le 85
   end
   let n = n + 1
 end
-let start_mv = xd[44] * 1e3
-let end_mv = xd[85] * 1e3
+let start_mv = xd[19] * 1e3
+let end_mv = xd[40] * 1e3
 if start_mv lt 2
   echo "error: ramp down starts at $&start_mv mV, not above VCM"
   quit 1
@@ -170,7 +174,7 @@ if end_mv gt -2
   echo "error: ramp down ends at $&end_mv mV, not below VCM"
   quit 1
 end
-if ntrip lt 45
+if ntrip lt 20
   echo "error: no trip on the ramp down, or a trip at its start"
   quit 1
 end
@@ -178,11 +182,11 @@ let m = ntrip - 1
 let thr_trip_mv = 0.5e3 * (xd[ntrip] + xd[m])
 let step_mv = 1e3 * (xd[m] - xd[ntrip])
 
-* RAMP UP, clocks 93 to 133, no clear: release
+* RAMP UP, clocks 48 to 77, no clear: release
 let release_high = 1
 let nrel = -1
-let n = 93
-while n le 133
+let n = 48
+while n le 77
   if xd[n] gt 0.9e-3
     if cd[n] gt 0.5
       let release_high = 0
@@ -195,8 +199,8 @@ while n le 133
   end
   let n = n + 1
 end
-let upstart_mv = xd[93] * 1e3
-let upend_mv = xd[133] * 1e3
+let upstart_mv = xd[48] * 1e3
+let upend_mv = xd[77] * 1e3
 if upstart_mv gt -2
   echo "error: ramp up starts at $&upstart_mv mV, not below VCM"
   quit 1
@@ -205,7 +209,7 @@ if upend_mv lt 2
   echo "error: ramp up ends at $&upend_mv mV, not above VCM"
   quit 1
 end
-if nrel lt 94
+if nrel lt 49
   echo "error: no release on the ramp up, or a release at its start"
   quit 1
 end
@@ -215,15 +219,15 @@ let hysteresis_mv = thr_release_mv - thr_trip_mv
 let threshold_mv = 0.5 * (thr_trip_mv + thr_release_mv)
 let threshold_abs_mv = abs(threshold_mv)
 
-* KICK, clocks 88 to 92 (tripped) and 136 to 140 (released)
+* KICK, clocks 43 to 47 (tripped) and 80 to 84 (released)
 * Largest move of VOUT, and of VOUT - VCM, within each decision's clock from its value at the
 * rising edge; nothing is steered into SUM there, so only the circuit moves them.
 let kick_vout_mv = 0
 let kick_x_mv = 0
-let n = 88
-while n le 140
-  if n eq 93
-    let n = 136
+let n = 43
+while n le 84
+  if n eq 48
+    let n = 80
   end
   let t1 = td[n]
   let t2 = td[n] + 9.9e-9
@@ -242,11 +246,11 @@ while n le 140
   end
   let n = n + 1
 end
-if cd[92] lt 0.5
+if cd[47] lt 0.5
   echo "error: decisions below VCM not tripped"
   quit 1
 end
-if cd[140] gt 0.5
+if cd[84] gt 0.5
   echo "error: decisions above VCM tripped"
   quit 1
 end
@@ -257,8 +261,8 @@ let kick_mv = max(kick_vout_mv, kick_x_mv)
 let tt0 = td[ntrip] - 1e-9
 meas tran t_dec trig v(clkc) val=$&th td=$&tt0 rise=1 targ v(cmp) val=$&th td=$&tt0 rise=1
 let t_decide_ns = t_dec * 1e9
-meas tran i_clk avg i(VDDC) from=445n to=855n
-meas tran i_pd avg i(VDDC) from=1.5u to=1.6u
+meas tran i_clk avg i(VDDC) from=195n to=405n
+meas tran i_pd avg i(VDDC) from=940n to=1040n
 let i_avg_ua = -1e6 * i_clk
 let i_pd_na = -1e9 * i_pd
 
