@@ -6,14 +6,17 @@
 # SIGNOFF_NETLIST (dewcim_integrator, schematic or extracted) set. The column and the bias
 # block come from cells/. It writes three decks into SIGNOFF_DIR and runs ngspice -b on each:
 #
-#   count.sp   DC, DEINT high: Id into SUM held at VCM by an ideal buffer; and Cf, an AC run
-#              on a copy of the integrator's cap_cmim (its w and l read from the netlist), so
-#              one count = Id * 10 ns / Cf follows the corner's capacitance.
+#   count.sp   DC, DEINT and RST high: Id into SUM held at VCM by an ideal buffer; and Cf, an
+#              AC run on a copy of the integrator's cap_cmim (its w and l read from the
+#              netlist), so one count = Id * 10 ns / Cf follows the corner's capacitance.
 #   noise.sp   bias + column + integrator integrating at full scale (16 weights 1, every AE
-#              and PED high: 17 branches sink from SUM, RST low). A 1 GOhm noiseless resistor
-#              across Cf and an ideal DC current source into SUM equal to the branches' current
-#              give the loop an operating point with VOUT near VCM + 0.1 V, the middle of a
-#              full-scale ramp. .noise v(vout) IIN, IIN a noiseless test current into SUM.
+#              and PED high: 17 branches sink from SUM). The deck sets RST high; its control
+#              lines (integrating_op, command_bench.tcl) learn the branches' current with the
+#              reset switch closed, then set RST low for the operating point that .noise runs
+#              at. A 1 GOhm noiseless resistor across Cf and an ideal DC current source into SUM
+#              equal to the branches' current give the loop an operating point with VOUT near
+#              VCM + 0.1 V, the middle of a full-scale ramp. .noise v(vout) IIN, IIN a
+#              noiseless test current into SUM.
 #   table.sp   reloads the noise spectra and writes onoise_spectrum, inoise_spectrum and each
 #              noisy device's total, by name, for scripts/noise_estimate.tcl.
 #
@@ -31,8 +34,9 @@
 # - 1/f noise is integrated from f_low = 1 Hz: about one second between offset
 #   calibrations. Each decade lower adds ln(10) times the flicker coefficient.
 # Figures: rms_counts (row noise), ktc_counts, current_counts, count_mv, cf_pf, id_na,
-# f_low_hz, vout_op_v, and share_<group>_counts, each group's rms part of the window's
-# current noise in counts (groups add in quadrature to current_counts).
+# f_low_hz, vout_op_v, share_<block>_<role>_counts, each group's rms part of the window's
+# current noise in counts (NOISE GROUPS below), and shares_counts, the groups added in
+# quadrature, which must equal current_counts within 1 %.
 
 package require Tcl 8.6
 
@@ -79,29 +83,164 @@ proc feedback_cap {netlist} {
     return [lindex $found 0]
 }
 
-# Noise group of a device (name as in onoise_<device>).
+# NOISE GROUPS
+# Each noisy device is grouped by its block, the deck's instance it sits in, and by its role in
+# that block, named device by device below (a column cell's devices by their name less the
+# cell's index). A device that no role names fails the bench: a renamed or added device cannot
+# slip into another group unseen. cap_cmim carries a series resistor whose noise .noise counts,
+# so the capacitors are named too.
+set ::noise_blocks {xcol column xbias bias xint integrator}
+set ::noise_roles {
+    bench {
+        iref            {xird xir}
+    }
+    column {
+        units           {xsrc xcas xsum xdmp xpsrc xpcas xpsum xpdmp}
+        steering_gates  {xgp1 xgp2 xgn1 xgn2 xgip xgin xpip xpin xpop xpon}
+        storage         {xpu1 xpd1 xpu2 xpd2 xpg1 xpg2}
+        write_drivers   {xwdi xwdn xwbp1 xwbp2 xwbn1 xwbn2 xwcp1 xwcp2 xwcn1 xwcn2}
+    }
+    bias {
+        reference       {xsref xr0 xr1 xr2 xr3 xr4 xr5 xr6 xr7 xr8 xr9 xr10 xr11 xr12 xr13
+                         xr14 xr15 xr16 xr17 xr18 xr19 xsj}
+        unit_cascode    {xvu1 xrut xrep0 xrep1 xrep2 xrep3 xrep4 xrep5 xrep6 xrep7 xrep8
+                         xrep9 xrub}
+        deint_leg       {xl0 xlc0 xl1 xlc1 xl2 xlc2 xl3 xlc3 xl4 xlc4 xl5 xlc5 xl6 xlc6 xl7
+                         xlc7 xspg xmpd xmpdc xmps xmpsc xmpcb xncb xds1 xds2}
+        ota_sink        {xibo xsib}
+        vcm             {xvs1 xrt xrb xcvcm xva1 xrta xva2 xrba}
+        dump_buffer     {xdbs xdbw xdbd xdbt xdb1 xdb2 xdb3 xdb4 xdbo xdbl xdcc xdrz}
+        startup         {xsz xrz xcx xkx xcxc xat xap1 xap2 xan1 xan2 xas xadc xatc xasc xaoc
+                         xaic xai xao xkp xkc}
+        control         {xip1 xin1 xip2 xin2 xip3 xin3 xip4 xin4}
+        clamps          {xc1 xc2 xc3 xc3b xc4 xc5 xc6}
+    }
+    integrator {
+        ota             {xmt xm1 xm2 xct xmn3 xmn4 xmn5 xmn6 xmp3 xmp4 xmp5 xmp6}
+        ota_bias        {xmpb xmpb1 xmnb xmpb2 xmnc xmnb3 xswc xmpc xcvcp}
+        feedback_cap    {xcf}
+        reset           {xsw xswd xrdp xrdn}
+        power_down      {xpdi1 xpdi2 xpc1 xpc3 xpc4 xpc5}
+    }
+}
+# the kit's models that the blocks place; any other model is unknown and fails
+set ::noisy_models {sg13_lv_nmos sg13_lv_pmos rhigh rppd rsil cap_cmim}
+
+# Role of a device of a block, or an error naming it.
+proc noise_role {block device} {
+    if {![dict exists $::noise_roles $block]} {
+        error "no noise roles for block $block"
+    }
+    set name [string tolower $device]
+    if {$block eq "column"} {
+        regsub {_[0-9]+$} $name {} name   ;# a cell's devices: xsrc_3 is xsrc
+    }
+    set found {}
+    dict for {role devices} [dict get $::noise_roles $block] {
+        if {$name in $devices} {
+            lappend found $role
+        }
+    }
+    if {[llength $found] != 1} {
+        error "device $device of $block is in [llength $found] noise groups ([join $found {, }]), not one"
+    }
+    return [lindex $found 0]
+}
+
+# Noise group of a device, as named in onoise_<device>: its element letter, its path (the
+# deck's instance, then the block's device) and the kit model's own element, e.g.
+# n.xcol.xsrc_3.nsg13_lv_nmos, r.xbias.xrt.rhigh, n.xird.nsg13_lv_pmos. Fails on a name that
+# no role holds.
 proc noise_group {dev} {
-    set d [string tolower $dev]
-    if {[regexp {^n\.xcol\.x(src|cas|sum|dmp)_[0-9]+\.} $d]
-        || [regexp {^n\.xcol\.xp(src|cas|sum|dmp)\.} $d]} {
-        return unit             ;# unit sources, cascodes and steering switches
+    set parts [split [string tolower $dev] .]
+    set path [lrange $parts 1 end-1]
+    if {[llength $parts] < 3 || [llength $path] > 2} {
+        fail "noise device $dev: not <element>.<instance path>.<model element>"
     }
-    if {[regexp {^n\.xird?\.} $d]} {
-        return iref             ;# the bench's IREF source, on VDDA
+    if {[llength $path] == 1} {
+        set block bench
+        set device [lindex $path 0]
+    } elseif {[dict exists $::noise_blocks [lindex $path 0]]} {
+        set block [dict get $::noise_blocks [lindex $path 0]]
+        set device [lindex $path 1]
+    } else {
+        fail "noise device $dev: [lindex $path 0] is no block of the deck"
     }
-    if {[regexp {^n\.xbias\.x(r[0-9]+|sref|rep1|rep2|mpr|mpcb|ncb)\.} $d]} {
-        return bias             ;# VBN reference diode, its IREF switch, unit cascode bias
+    if {[catch {noise_role $block $device} role]} {
+        fail "noise device $dev: $role"
     }
-    if {[regexp {^[nr]\.xbias\.x(rt|rb|rta|rba|cvcm|vs1|va1|va2)\.} $d]} {
-        return vcm              ;# VCM divider, its cap and switches
+    return ${block}_$role
+}
+
+# Every group, in the order printed.
+proc noise_group_names {} {
+    set names {}
+    dict for {block roles} $::noise_roles {
+        foreach role [dict keys $roles] {
+            lappend names ${block}_$role
+        }
     }
-    if {[regexp {^n\.xint\.xsw\.} $d]} {
-        return reset            ;# reset switch, off while integrating
+    return $names
+}
+
+# Checks the roles against a netlist: every device of each block's subcircuit (name
+# dewcim_<block>) has exactly one role, every named device exists, and no device has a model
+# outside the list above. Returns the number of devices checked.
+proc check_noise_roles {netlist blocks} {
+    set text [string map {"\n+" " "} [read_file $netlist]]
+    set inside ""
+    set seen [dict create]
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [string range [lindex $words 1] 7 end]
+            if {[string range [lindex $words 1] 0 6] ne "dewcim_" || $inside ni $blocks} {
+                set inside ""
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside ""
+            continue
+        }
+        if {$inside eq "" || [string index $first 0] ne "x"} {
+            continue
+        }
+        # the model: the last word without an = sign
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] < 0} {
+                set model $word
+            }
+        }
+        if {$model ni $::noisy_models} {
+            fail "$netlist: $first in dewcim_$inside has model $model, which no noise role expects"
+        }
+        if {[catch {noise_role $inside $first} role]} {
+            fail "$netlist: $role"
+        }
+        set name $first
+        if {$inside eq "column"} {
+            regsub {_[0-9]+$} $name {} name
+        }
+        dict set seen $inside $name 1
+        incr count
     }
-    if {[regexp {^n\.xint\.} $d] || [regexp {^n\.xbias\.xibo\.} $d]} {
-        return ota              ;# the OTA and its bias sink
+    foreach block $blocks {
+        if {![dict exists $seen $block]} {
+            fail "$netlist: no noisy device of dewcim_$block"
+        }
+        dict for {role devices} [dict get $::noise_roles $block] {
+            foreach d $devices {
+                if {![dict exists $seen $block $d]} {
+                    fail "$netlist: $d ($block $role) is not in dewcim_$block"
+                }
+            }
+        }
     }
-    return other
+    return $count
 }
 
 # Sourced by the tests for its procs alone.
@@ -123,6 +262,11 @@ foreach f [list $header $netlist $estimator \
         fail "missing file $f"
     }
 }
+# every noisy device of the three blocks in one group, before any simulation
+check_noise_roles $netlist {integrator}
+check_noise_roles [file join $root cells dewcim_bias.spice] {bias}
+check_noise_roles [file join $root cells dewcim_column.spice] {column}
+
 file mkdir $dir
 cd $dir
 
@@ -270,12 +414,26 @@ foreach k {rms_counts ktc_counts current_counts2 f_low_hz} {
         fail "noise_estimate.tcl printed no $k"
     }
 }
-set groups [dict create unit 0.0 iref 0.0 bias 0.0 vcm 0.0 ota 0.0 reset 0.0 other 0.0]
+set groups [dict create]
+foreach g [noise_group_names] {
+    dict set groups $g 0.0
+}
 foreach d $devices {
     if {![dict exists $result share_$d]} {
         fail "noise_estimate.tcl printed no share for $d"
     }
-    dict set groups [noise_group $d] [expr {[dict get $groups [noise_group $d]] + [dict get $result share_$d]}]
+    set g [noise_group $d]
+    dict set groups $g [expr {[dict get $groups $g] + [dict get $result share_$d]}]
+}
+# the groups hold every device once, so they add up to the current noise within the 1 % to
+# which the estimator holds the device columns against the total
+set sum2 0.0
+dict for {g c2} $groups {
+    set sum2 [expr {$sum2 + $c2}]
+}
+set cur2 [dict get $result current_counts2]
+if {abs($sum2 - $cur2) > 0.01 * $cur2} {
+    fail [format "the groups' shares add up to %.6g counts^2, not the current noise's %.6g" $sum2 $cur2]
 }
 
 puts [format "id_na = %.4g" [expr {$id * 1e9}]]
@@ -286,6 +444,7 @@ puts [format "vout_op_v = %.4g" $vout_op]
 puts [format "f_low_hz = %.4g" [dict get $result f_low_hz]]
 puts [format "ktc_counts = %.4g" [dict get $result ktc_counts]]
 puts [format "current_counts = %.4g" [expr {sqrt([dict get $result current_counts2])}]]
+puts [format "shares_counts = %.4g" [expr {sqrt($sum2)}]]
 dict for {g c2} $groups {
     puts [format "share_%s_counts = %.4g" $g [expr {sqrt($c2)}]]
 }

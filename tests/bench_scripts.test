@@ -58,6 +58,13 @@ proc write {path text} {
     close $fh
 }
 
+proc slurp {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
 # COMMAND_BENCH.TCL: FIGURE
 test figure-known {a figure is read as printed} -body {
     child command_bench.tcl {puts [figure "pm = 65.25\nfu_mhz = 21.5" pm here]}
@@ -220,16 +227,67 @@ test feedback-cap-no-size {a feedback cap without l fails} -body {
     list $status [string match "*without w and l*" $out]
 } -result {1 1}
 
-test noise-groups {devices fall in their groups} -body {
+test noise-groups {devices fall in the groups of their block and role} -body {
     child {command_bench.tcl noise.tcl} {
-        foreach d {n.xcol.xsrc_3.nsg13_lv_nmos n.xcol.xpcas.nsg13_lv_nmos n.xird.nsg13_lv_pmos
-                   n.xbias.xr12.nsg13_lv_nmos r.xbias.xrt.rhigh n.xint.xsw.nsg13_lv_nmos
-                   n.xint.xm2.nsg13_lv_pmos n.xbias.xibo.nsg13_lv_nmos n.xbias.xdb1.nsg13_lv_pmos} {
+        foreach d {n.xcol.xsrc_3.nsg13_lv_nmos n.xcol.xpcas.nsg13_lv_nmos n.xcol.xgin_15.nsg13_lv_nmos
+                   n.xird.nsg13_lv_pmos n.xbias.xr12.nsg13_lv_nmos n.xbias.xrt.nr1
+                   n.xbias.xrub.nr1 n.xbias.xrep0.nsg13_lv_nmos n.xint.xsw.nsg13_lv_nmos
+                   n.xint.xswd.nsg13_lv_nmos n.xint.xrdp.nsg13_lv_pmos n.xint.xrdn.nsg13_lv_nmos
+                   n.xint.xm2.nsg13_lv_pmos n.xint.xmpb.nsg13_lv_pmos n.xbias.xibo.nsg13_lv_nmos
+                   n.xbias.xdb1.nsg13_lv_pmos r.xint.xcf.r1 r.xbias.xcvcm.r1} {
             lappend r [noise_group $d]
         }
         puts $r
     }
-} -result {0 {unit unit iref bias vcm reset ota ota other}}
+} -result {0 {column_units column_units column_steering_gates bench_iref bias_reference bias_vcm bias_unit_cascode bias_unit_cascode integrator_reset integrator_reset integrator_reset integrator_reset integrator_ota integrator_ota_bias bias_ota_sink bias_dump_buffer integrator_feedback_cap bias_vcm}}
+
+# A device of the project's netlists that no role names, or a role that names no device, would
+# let a renamed device change group: each block's netlist must map one to one.
+foreach {block file} {integrator dewcim_integrator bias dewcim_bias column dewcim_column} {
+    test noise-roles-$block "every noisy device of $file is in exactly one named group" -body {
+        lassign [child {command_bench.tcl noise.tcl} \
+            "puts \[check_noise_roles [list [file join $root cells $file.spice]] $block\]"] status out
+        list $status [expr {[string is integer -strict $out] && $out > 0}]
+    } -result {0 1}
+}
+
+test noise-group-unknown-device {a device that no role names fails, in no default group} -body {
+    lassign [child {command_bench.tcl noise.tcl} {puts [noise_group n.xint.xswd2.nsg13_lv_nmos]}] status out
+    list $status [string match "*device xswd2 of integrator is in 0 noise groups*" $out]
+} -result {1 1}
+
+test noise-group-unknown-block {a device under an instance that is no block fails} -body {
+    lassign [child {command_bench.tcl noise.tcl} {puts [noise_group n.xcmp.xm1.nsg13_lv_pmos]}] status out
+    list $status [string match "*xcmp is no block of the deck*" $out]
+} -result {1 1}
+
+test noise-group-garbled {a name without its path fails} -body {
+    lassign [child {command_bench.tcl noise.tcl} {puts [noise_group rdc]}] status out
+    list $status [string match "*not <element>.<instance path>.<model element>*" $out]
+} -result {1 1}
+
+test noise-roles-renamed {a renamed device of the netlist fails the check} -body {
+    set text [slurp [file join $root cells dewcim_integrator.spice]]
+    write [file join $tmp renamed.spice] [regsub -line {^XSWD } $text {XSWDUM }]
+    lassign [child {command_bench.tcl noise.tcl} \
+        "check_noise_roles [list [file join $tmp renamed.spice]] integrator"] status out
+    list $status [string match "*xswdum of integrator is in 0 noise groups*" $out]
+} -result {1 1}
+
+test noise-roles-stale {a role that names a device the netlist lacks fails} -body {
+    set text [slurp [file join $root cells dewcim_integrator.spice]]
+    write [file join $tmp stale.spice] [regsub -line {^XSWD .*$} $text {}]
+    lassign [child {command_bench.tcl noise.tcl} \
+        "check_noise_roles [list [file join $tmp stale.spice]] integrator"] status out
+    list $status [string match "*xswd (integrator reset) is not in dewcim_integrator*" $out]
+} -result {1 1}
+
+test noise-roles-unknown-model {a device of a model that no role expects fails} -body {
+    write [file join $tmp model.spice] [string map {"XSW VOUT RST SUM VSSA sg13_lv_nmos" "XSW VOUT RST SUM VSSA nokit_nmos"} $integrator]
+    lassign [child {command_bench.tcl noise.tcl} \
+        "check_noise_roles [list [file join $tmp model.spice]] integrator"] status out
+    list $status [string match "*xsw in dewcim_integrator has model nokit_nmos*" $out]
+} -result {1 1}
 
 # WHOLE BENCHES WITHOUT THEIR INPUTS
 test stability-no-run-folder {stability.tcl without SIGNOFF_DIR fails} -body {
