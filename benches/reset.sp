@@ -16,8 +16,10 @@
 * qinj_sharp_counts, qinj_slow_counts: the step of VOUT - SUM across a release, from 0.5 ns
 *   before the edge to 55 ns after it (the OTA recovers from the kick on SUM in 20-40 ns),
 *   with RST from the kit buffer directly (sharp edge) and through a bench RC that slows its
-*   fall to about 5 ns (second transient). tf_sharp_ps, tf_slow_ns: the edges, 90-10 %.
-* sum_kick_mv: the lowest SUM after the sharp release, less its operating point.
+*   fall to about 6 ns (second transient). tf_sharp_ps, tf_slow_ns: RST's fall time from 90 %
+*   to 10 % of vdig.
+* vsum_mv, vcm_mv: SUM and VCM at the operating point without the probe (op3).
+* sum_kick_mv: the lowest SUM after the sharp release, less SUM at that operating point.
 
 * SUPPLIES
 VDDA vdda 0 {vdd}
@@ -90,19 +92,21 @@ set num_threads=1
 let cnt = 3.64e-3
 let vhi = 0.9 * vlogic
 let vlo = 0.1 * vlogic
-* ON-RESISTANCE, DC, tight tolerance: the probe moves VOUT - SUM by about 1 mV
+* ON-RESISTANCE, DC, tight tolerance: the probe moves VOUT - SUM by about 1 mV; op1 and op2
+* with +-0.5 uA, op3 without the probe
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
 alter iron = 0.5u
 op
 alter iron = -0.5u
 op
 alter iron = 0
+op
 option reltol=1e-4 abstol=1e-12 vntol=1e-6
 let ron_kohm = ((op1.v(vout) - op1.v(sum)) - (op2.v(vout) - op2.v(sum))) / 1e-6 / 1e3
-let vsum_mv = op1.v(sum) * 1e3
-let vcm_mv = op1.v(vcm) * 1e3
+let vsum_mv = op3.v(sum) * 1e3
+let vcm_mv = op3.v(vcm) * 1e3
 * the copy draws its current out of VSWD's positive node, so the branch current is negative
-let ron_copy_kohm = -1e-3 / op1.vswd#branch / 1e3
+let ron_copy_kohm = -1e-3 / op3.vswd#branch / 1e3
 echo "ron_kohm = $&ron_kohm"
 echo "ron_copy_kohm = $&ron_copy_kohm"
 echo "vsum_mv = $&vsum_mv"
@@ -135,10 +139,10 @@ echo "excursion1_counts = $&excursion1_counts"
 echo "residue_1c_counts = $&residue_1c_counts"
 echo "qinj_sharp_counts = $&qinj_sharp_counts"
 echo "tf_sharp_ps = $&tf_sharp_ps"
-let sum_kick_mv = (vsum_min - op1.v(sum)) * 1e3
+let sum_kick_mv = (vsum_min - op3.v(sum)) * 1e3
 echo "sum_kick_mv = $&sum_kick_mv"
 
-* SLOWED RELEASE: about 5 ns fall (10-90 %) from a bench RC on RST
+* SLOWED RELEASE: about 6 ns fall (90-10 %) from a bench RC on RST
 alter rslow = 4.5k
 alter cslow = 0.5p
 tran 0.5n 110n
