@@ -8,8 +8,8 @@
 * PDB = not PD; minimum inverter, switches once per power-down
 XPD1 PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XPD2 PDB PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
-* CKB = not (CLKC and PDB): low = evaluate. Drives the tail gate, four reset gates and the two
-* compensation capacitors (about 25 fF); 1 um NMOS stack gives a CKB fall of about 0.1 ns.
+* CKB = not (CLKC and PDB): low = evaluate. Drives the tail gate and four reset gates; 1 um NMOS
+* stack gives a CKB fall of about 0.1 ns.
 * PDB NMOS next to the output so a running clock in power-down moves no charge from VDDA.
 XCK1 CKB CLKC VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XCK2 CKB PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
@@ -28,7 +28,8 @@ XRC6 RC RCB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 * see static gate capacitance alone (65 fF each).
 * short switch opens the tail in power-down
 XPS PS PD VDDA VDDA sg13_lv_pmos w=3u l=0.13u
-* tail, a copy of the integrator's bias diode: about 4.5 uA at tt
+* tail, a copy of the integrator's bias diode at four times its width: 4.4 uA at tt, 3.5 times
+* the diode's 1.26 uA, as XPS drops 3 mV and its Vds is 0.38 V against the diode's 0.45 V
 XPT PT IBO PS VDDA sg13_lv_pmos w=16u l=2u
 * input pair: L = 1 um for a low Vt at VCM, weak inversion; 16 um2 for 0.8 mV pair sigma.
 * Bulk on PT: with the well at VDDA, the gate-to-well capacitance put VDDA's ripple on VOUT.
@@ -50,7 +51,7 @@ XPL2 OB OB VSSA VSSA sg13_lv_nmos w=3u l=3u
 * tail switch, current-limiting (W/L = 4): strong enough for a decision within 3 ns at ss_cold
 XMT TAIL CKB TS VDDA sg13_lv_pmos w=2.4u l=0.6u
 * tail cut-off: DONE (OP or ON past its inverter's threshold) opens the tail, so TAIL, D and X stop
-* short of VDDA: saves the input channels' charge (about 2 uA) and the kick of the last 0.1 V
+* short of VDDA: saves the input channels' charge and the kick of the last 0.1 V
 XMT0 TS DONE VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 * input pair: L = 0.5 um for a Vt below the short-channel one; 2 um2, whose 2.2 mV pair sigma
 * the preamplifier's gain divides
@@ -73,8 +74,7 @@ XM8 X2 CKB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XM9 OP CKB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XM10 ON CKB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 
-* OUTPUT INVERTERS, minimum size: OP and ON see identical loads whatever the SR latch holds (a
-* latch gate on OP and ON loads them by its state and gave about 3 mV of hysteresis)
+* OUTPUT INVERTERS, minimum size: OP and ON see identical loads whatever the SR latch holds
 XI1 OPB OP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XI2 OPB OP VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 XI3 ONB ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
