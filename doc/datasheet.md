@@ -21,20 +21,58 @@ runs named beside them.
 
 ## Pins
 
-| pin | direction | meaning |
-|---|---|---|
-| VDDA, VSSA | supply | analog blocks, 1.08 to 1.32 V |
-| VDD, VSS | supply | kit cells and controller, the same voltage as VDDA |
-| IREF | input | 2 uA sunk into the macro from a current source on VDDA; opened in power-down |
-| CLK | input | 100 MHz |
-| RST_N | input | asynchronous logic reset, active low |
-| PD | input | asynchronous power-down, active high |
-| CONV | input | conversion request |
-| A0..A15 | input | activations |
-| WL0..WL15, D, WE | input | weight write: WE high, D per row, one word-line pulse per row |
-| CODE0..CODE6 | output | code, 0 to 64 |
-| VALID | output | one clock with each new code |
-| READY | output | awake, zero code taken, idle: weights may be written |
+| pin | direction | levels | meaning |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.08 to 1.32 V | analog blocks |
+| VDD, VSS | supply | the same voltage as VDDA | kit cells and controller |
+| IREF | input | 0.275 to 0.404 V at 2 uA within 1 % | 2 uA sunk into the macro from a current source on VDDA; opened in power-down |
+| CLK | input | low below 0.538 V, high above 0.688 V | 100 MHz |
+| RST_N | input | low below 0.539 V, high above 0.688 V | asynchronous logic reset, active low |
+| PD | input | low below 0.539 V, high above 0.688 V | asynchronous power-down, active high |
+| CONV | input | low below 0.539 V, high above 0.688 V | conversion request |
+| A0..A15 | input | low below 0.535 V, high above 0.698 V | activations |
+| D | input | low below 0.437 V, high above 0.771 V | weight written by a word-line pulse |
+| WE | input | low below 0.424 V, high above 0.664 V | write enable |
+| WL0..WL15 | input | driven to VSS or VDD; levels between not characterised | word lines, one pulse per row while WE is high |
+| CODE0..CODE6 | output | VSS and VDD (kit sg13g2_buf_1) | code, 0 to 64 |
+| VALID | output | VSS and VDD (kit sg13g2_buf_1) | one clock with each new code |
+| READY | output | VSS and VDD (kit sg13g2_buf_1) | awake, zero code taken, idle: weights may be written |
+
+The logic inputs' levels hold at all five corners, from the DC transfer of the first gate each
+pin drives: the kit's sg13g2_buf_1 (CLK, RST_N, PD and CONV, into the controller) and
+sg13g2_lgcp_1 (CLK, the comparator's clock gate), sg13g2_and2_1 (A0..A15, the row drivers),
+and the column's own write-driver gates on VDDA (D into an inverter and a NAND with WE, WE into
+both NANDs). Each level is the input where that gate's gain is 1 in size, the lowest such low
+point and the highest such high point over the corners; the kit cells switch within 40 mV of
+half the supply at every corner (39 mV at sf). Schematic runs of benches/pin_levels.sp,
+`signoff sim extra/blocks.toml pin_levels --corner CORNER --samples 0 --schematic` at tt,
+ss_cold, ff_hot, sf and fs:
+
+| gate (pins) | low level (corner) | switching point, least to greatest | high level (corner) |
+|---|---|---|---|
+| sg13g2_buf_1 A (CLK, RST_N, PD, CONV) | 0.539 V (ss_cold) | 0.543 to 0.665 V | 0.688 V (ff_hot) |
+| sg13g2_lgcp_1 CLK, GATE high (CLK) | 0.538 V (ss_cold) | 0.541 to 0.657 V | 0.678 V (ff_hot) |
+| sg13g2_and2_1 A, B high (A0..A15) | 0.535 V (ss_cold) | 0.539 to 0.675 V | 0.698 V (ff_hot) |
+| column D inverter (D) | 0.500 V (fs) | 0.546 to 0.668 V | 0.771 V (ff_hot) |
+| column BLB NAND, D input (D) | 0.437 V (fs) | 0.508 to 0.573 V | 0.652 V (ff_hot) |
+| column BLB NAND, WE input (WE) | 0.424 V (fs) | 0.510 to 0.576 V | 0.664 V (ff_hot) |
+
+IREF is a diode input: the twenty reference devices of the bias block, through the power-down
+switch. Its voltage follows the current, so a 1 % change of the 2 uA moves it by 0.86 to 1.02 mV
+(a slope of 43 to 51 kOhm). The external source must deliver 2 uA into the pin at the voltages
+below, 0.275 V at ff_hot to 0.404 V at ss_cold, which leaves a PMOS source on VDDA at least
+0.67 V (1.08 V less 0.404 V at ss_cold). Runs of benches/iref_compliance.sp (the pin swept by a
+voltage source, the bias block with the extracted column and the integrator's schematic on its
+lines),
+`signoff sim extra/blocks.toml iref_compliance --corner CORNER --samples 0`:
+
+| corner | pin at 1.98 uA | at 2 uA | at 2.02 uA |
+|---|---|---|---|
+| tt | 0.3357 V | 0.3366 V | 0.3375 V |
+| ss_cold | 0.4017 V | 0.4025 V | 0.4034 V |
+| ff_hot | 0.2754 V | 0.2764 V | 0.2774 V |
+| sf | 0.3564 V | 0.3573 V | 0.3582 V |
+| fs | 0.3152 V | 0.3160 V | 0.3169 V |
 
 ## Timing
 
