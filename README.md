@@ -61,7 +61,7 @@ every corner's value.
 | Integrator PSRR at 1 MHz (stretch) | 40 dB | 9.8 dB (ff_hot), missed | 10.5 to 11.8 | schematic |
 | OTA phase margin, reset loop | 60 deg | 68.2 (ss_cold) | 69.4 to 71.4 | schematic |
 | Model against transistors, tt | 1 count | 1 (model 63 at k = 16, transistors 64; the rest equal) | | model and extracted |
-| Controller bench around the model | 0 failures | 0 (11 cases) | | logic |
+| Controller bench around the model | 0 failures | 0 (12 cases) | | logic |
 | Icarus reset test | 0 unknown outputs | 0 (32 cases) | | logic |
 | Stock flow: violations, setup and hold slack | 0; 0 ns; 0 ns | 0; 5.159 ns (slow); 0.135 ns (fast) | | flow |
 
@@ -137,7 +137,7 @@ Both are Icarus benches (`iverilog -g2012`, version 13) with no analog corner, r
 
 | row | figure | what it counts |
 |---|---|---|
-| ctrl_bench (`make ctrl-bench`, benches/ctrl_tb.sv) | failures = 0 | failed checks, 11 cases around the model dewcim_macro at its typical defaults |
+| ctrl_bench (`make ctrl-bench`, benches/ctrl_tb.sv) | failures = 0 | failed checks, 12 cases around the model dewcim_macro at its defaults (model_params's tt figures) |
 | ctrl_reset (`make ctrl-reset`, benches/ctrl_reset_tb.sv) | unknown_outputs = 0 | output ports at X or Z, 32 cases x 2 checks x 10 ports |
 
 The controller bench runs the design review's cases on the model, whose controller is the RTL

@@ -337,3 +337,41 @@ trial point (a unit's cascode node, xcol.x9), and the bench fails on any such wa
 row got no figure at that crossing. The same logs read 70.0 deg for the reset loop and 69.6 deg
 for the integrating loop, against 60. Not mended: the search would need a start that keeps the
 units' cascode nodes defined (listed under crossings in signoff/pending).
+
+## Repairs from a reading of the benches and the model (fix branch)
+Each of these was found by reading, and each fix was checked by the runs named.
+
+- **Model: a decision landed inside the clear.** A decision scheduled at a CLKC edge
+  (`cmp <= #(t_cmp_ns)`) was not cancelled when RST or PD rose within t_cmp of the edge, so CMP
+  read 1 inside the clear, which the transistor SR latch (cleared by CLR = RST and by PD, the
+  clear dominating) never does. Fix: a pending decision is dropped when RST or PD rises. The
+  controller bench's case cmp_clear raises PD, RST_N and RST 0.5 ns after a clocked trip; on
+  the previous model it failed 13 checks, on the fixed one none (`make ctrl-bench`).
+- **Model: defaults were not the tt figures.** iu_na, id_na, v_inj_mv, v_th_mv and the others
+  were early figures (v_inj_mv 9.0 against 0.86 mV). They are now what
+  `signoff sim signoff/dewcim.toml model_params --corner tt --samples 0` printed; `make model`
+  gives 63, 60, 32, 4, 32, 0 as model_params does at tt.
+- **Noise groups by name patterns.** The dummy switch XSWD and its driver XRDP and XRDN fell in
+  "ota", and 330 devices in "other", among them eight of the ten unit-cascode replicas and its
+  two resistors (the pattern named XREP1 and XREP2 alone). cap_cmim's series resistor also
+  makes noise. Fix: each device is named under its block and role, a name that no role holds
+  fails, and a test checks the netlists one to one. At ss_cold and 85 C the reset group is
+  0.00304 count, not 0.00002: XRDP, the dummy's driver, is nearly all of it. rms_counts is
+  0.08204 as before.
+- **Reset bench read SUM from the probed operating point.** vsum_mv, vcm_mv and the reference of
+  sum_kick_mv came from the operating point with +0.5 uA drawn out of SUM, which moves SUM by
+  10.5 mV at tt: vsum_mv read 433.10 mV for 443.61 mV, sum_kick_mv -247.41 mV for -257.92 mV,
+  ron_copy_kohm 0.679 for 0.695 kOhm. A third operating point without the probe now gives them.
+- **Comparator bench cost 3 minutes a corner.** A 30-clock lift, a 45-clock ramp down and a
+  40-clock ramp up put 98 decisions and 1.6 us into each run. Decisions cost most of the time.
+  The ramps now start 3 to 8 mV from VCM (10-clock lift), with 22 decisions down and 30 clocks
+  up, and the reset is 5 clocks: 1.04 us and 67 decisions, 113 to 124 s a run against 176 to
+  182 s at tt, ss_cold and ff_hot. The first trip's decision time depends on where the ramp
+  meets the threshold within its 0.45 mV step: a trial with a fast lift (seven units for one
+  clock) landed the first trip at ss_cold closer to the threshold and read 3.04 ns, over the
+  comparator_time row's 3 ns, where the old bench read 2.56 ns and the committed one 2.58 ns.
+  The comparator's decision time at overdrives under about 0.2 mV at ss_cold is over 3 ns; the
+  row as written does not hold it to that, and it is not mended here.
+- **Stale comparator comment.** The CKB comment named two compensation capacitors that the
+  preamplifier replaced; the preamplifier's tail read 4.5 uA where the tt operating point gives
+  4.4 uA.
