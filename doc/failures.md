@@ -352,8 +352,8 @@ Each of these was found by reading, and each fix was checked by the runs named.
   `signoff sim signoff/dewcim.toml model_params --corner tt --samples 0` printed; `make model`
   gives 63, 60, 32, 4, 32, 0 as model_params does at tt.
 - **Noise groups by name patterns.** The dummy switch XSWD and its driver XRDP and XRDN fell in
-  "ota", and 290 of the 425 noisy devices in "other", among them eight of the ten unit-cascode replicas and its
-  two resistors (the pattern named XREP1 and XREP2 alone). cap_cmim's series resistor also
+  "ota", and 290 of the 425 noisy devices in "other", among them eight of the ten unit-cascode
+  replicas and its two resistors (the pattern named XREP1 and XREP2 alone). cap_cmim's series resistor also
   makes noise. Fix: each device is named under its block and role, a name that no role holds
   fails, and a test checks the netlists one to one. At ss_cold and 85 C the reset group is
   0.00304 count, not 0.00002: XRDP, the dummy's driver, is nearly all of it. rms_counts is
