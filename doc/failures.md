@@ -370,8 +370,10 @@ Each of these was found by reading, and each fix was checked by the runs named.
   meets the threshold within its 0.45 mV step: a trial with a fast lift (seven units for one
   clock) landed the first trip at ss_cold closer to the threshold and read 3.04 ns, over the
   comparator_time row's 3 ns, where the old bench read 2.56 ns and the committed one 2.58 ns.
-  The comparator's decision time at overdrives under about 0.2 mV at ss_cold is over 3 ns; the
-  row as written does not hold it to that, and it is not mended here.
+  In that trial the last decision above VCM came at +0.35 mV and the first trip at -0.05 mV,
+  against -0.37 mV in the old bench. So the comparator at ss_cold takes more than 3 ns for some
+  overdrives within the row's 0.12 count, and the row's figure depends on the ramp's phase.
+  Neither the comparator nor the row is changed here.
 - **Stale comparator comment.** The CKB comment named two compensation capacitors that the
   preamplifier replaced; the preamplifier's tail read 4.5 uA where the tt operating point gives
   4.4 uA.
