@@ -153,7 +153,8 @@ design, and the last column names what shows it. The review state (doc/review.md
        15 mV that the old reset injection left on VOUT; with the dummy switch VOUT starts within
        0.2 to 3.6 mV of VCM, the ramp up ends below VCM and six comparator rows get no figure
      - serious
-     - A 30-clock lift by one unit before the ramp down (it now starts 11 to 18 mV above VCM)
+     - A lift by one unit before the ramp down: 30 clocks at first (11 to 18 mV above VCM),
+       10 clocks since the bench was shortened (3.6 to 7.8 mV at tt, ss_cold and ff_hot)
      - comparator bench, every corner
    * - V2
      - Review of the merged changes, ff_hot: the 1 pF capacitor on the OTA's tail, with the pair's

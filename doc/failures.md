@@ -287,8 +287,8 @@ count and a 1-count shift at ss_cold and sf (supply bench), and is in.
 ## Comparator bench's ramps relied on the old reset injection (comparator bench, every corner)
 The bench's ramp down started from the 15 mV that the reset release used to leave on VOUT. With
 the dummy switch VOUT starts within 0.2 to 3.6 mV of VCM, the ramp up ended below VCM and every
-comparator row went unmeasured. A 30-clock lift by one unit now comes first: the ramp down
-starts 11 to 18 mV above VCM at every corner.
+comparator row went unmeasured. A 30-clock lift by one unit then came first: the ramp down
+started 11 to 18 mV above VCM at every corner (10 clocks now, see the fix branch's notes).
 
 The supply sweep (doc/supply-sweep.md, 35 whole-macro runs of the schematic) then gave a k = 8
 shift of 0 in every case at ss_cold, tt and fs, 0 at sf except 1 at half the clock rate in
