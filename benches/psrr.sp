@@ -1,17 +1,29 @@
 * dewcim psrr: integrator supply rejection at 1 MHz, integrating at full scale
 *
-* psrr_db = 20 log10(A_dm / A_supply) at 1 MHz, both transfers to VOUT in the same closed loop:
+* psrr_db = 20 log10(A_dm / |VOUT - VCM|) at 1 MHz: the ripple of VOUT - VCM per volt on VDDA,
+*   referred to the OTA's input through A_dm (the lock's definition). VOUT - VCM is what the
+*   comparator decides on; it is taken from the complex VOUT and VCM of one AC run.
+* psrr_vout_db = 20 log10(A_dm / |VOUT|): the same on VOUT alone. It mostly measures VCM's
+*   divider (VCM = 0.37 VDDA is the integrator's reference input by design), so it is printed
+*   beside psrr_db and judged by no row.
 *   A_dm      VOUT per volt of a differential input, a series source VDM in the OTA's
-*             non-inverting (VCM) input: the loop's gain for an input-referred error,
-*             about 1 + C_SUM/Cf while integrating.
-*   A_supply  VOUT per volt on VDDA, with everything on VDDA rippling: OTA, bias, column and
-*             the IREF source and its reference diode.
-* So psrr_db is the supply ripple referred to the OTA's input. psrr_cmp_db refers instead the
-* ripple of VOUT - VCM, what the comparator sees (VCM follows VDDA through its divider).
+*             non-inverting (VCM) input: the loop's gain for an input-referred error, about
+*             1 + C_SUM/Cf while integrating.
+*   supply    VOUT and VCM per volt on VDDA, with everything on VDDA rippling: OTA, bias, column
+*             and the IREF source and its reference diode.
+* The AC runs and the arithmetic are in psrr_figures.inc, shared with the known-answer decks
+* tests/cases/psrr_*.sp (tests/psrr_figures.test). a_dm_db, a_cmp_db and a_vout_db are A_dm,
+* |VOUT - VCM| and |VOUT| per volt of VDDA, in dB.
 * The loop is integrating (RST low, 16 weights 1, AE and PED high): this is the state in which
 * supply ripple turns into charge on Cf and then into counts; in reset the switch shorts Cf
 * and only the OTA's follower rejection shows. The operating point: 1 GOhm across Cf and an
-* ideal DC current IDC into SUM cancelling the 17 branches, VOUT trimmed to VCM + 0.1 V.
+* ideal DC current IDC into SUM cancelling the 17 branches and the other DC currents at SUM,
+* stepped on VOUT itself until VOUT = VCM + 0.1 V within 1 mV; a trim that misses stops the run
+* before any figure. (Trimmed on the branch current alone, VOUT sat 0.05 V below VCM at tt and
+* 0.33 V below it at ff_hot: the dummy switch's gate current, 0.15 and 1.4 nA, is 1 mV per pA.)
+* op_*: currents of the integrator's devices at this operating point (the macro's bias, Id as
+* printed by the kit's model), in uA; op_dummy_gate_na is the gate current of the dummy switch
+* XSWD into SUM, in nA.
 
 * SUPPLIES
 VDDA vdda 0 dc {vdd} ac 0
@@ -61,41 +73,50 @@ IDC 0 sum dc 0
 .options sparse
 .control
 set num_threads=1
-* branch current with the loop closed by the reset switch; again with IDC carrying it
+* first guess: the branch current, with the loop closed by the reset switch
 op
 let idcn = i(vbr)
 alter idc dc = idcn
-op
-* integrating: IDC cancels the branches, less what puts VOUT at VCM + 0.1 V
-let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / 1e9
+* integrating: step IDC on VOUT's distance from VCM + 0.1 V (1 mV a pA through 1 GOhm; the
+* other conductances at SUM make each step fall short, never overshoot)
 alter vrst dc = 0
-repeat 4
-  alter idc dc = idcn
+repeat 12
   op
-  let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / 1e9
+  let idcn = @idc[dc] - (0.1 + v(vcm) - v(vout)) / 1e9
+  alter idc dc = idcn
 end
-alter idc dc = idcn
 op
 let vout_op = v(vout)
+let vcm_op = v(vcm)
+let trim_mv = 1000 * (v(vout) - v(vcm) - 0.1)
 echo "vout_op_v = $&vout_op"
-* differential gain
-alter vdm acmag = 1
-ac lin 1 1e6 1e6
-let a_dm = mag(v(vout))
-set dmplot = $curplot
-* supply gain
-alter vdm acmag = 0
-alter vdda acmag = 1
-ac lin 1 1e6 1e6
-let a_sup = mag(v(vout))
-let a_cmp = mag(v(vout) - v(vcm))
-let psrr = 20 * log10({$dmplot}.a_dm / a_sup)
-let psrr_cmp = 20 * log10({$dmplot}.a_dm / a_cmp)
-let a_dm_db = 20 * log10({$dmplot}.a_dm)
-let a_sup_db = 20 * log10(a_sup)
-echo "a_dm_db = $&a_dm_db"
-echo "a_supply_db = $&a_sup_db"
-echo "psrr_cmp_db = $&psrr_cmp"
-echo "psrr_db = $&psrr"
+echo "vcm_op_v = $&vcm_op"
+if abs(trim_mv) gt 1
+  echo "psrr: VOUT missed VCM + 0.1 V by $&trim_mv mV after the trim, no figures"
+  quit
+end
+* the integrator's currents at this operating point
+let op_ibo_ua = 1e6 * @n.xint.xmpb.nsg13_lv_pmos[ids]
+let op_vbn2_ua = 1e6 * @n.xint.xmnb.nsg13_lv_nmos[ids]
+let op_vcn_ua = 1e6 * @n.xint.xmnc.nsg13_lv_nmos[ids]
+let op_vcp_ua = 1e6 * @n.xint.xmpc.nsg13_lv_pmos[ids]
+let op_tail_ua = 1e6 * @n.xint.xmt.nsg13_lv_pmos[ids]
+let op_pair_ua = 1e6 * @n.xint.xm2.nsg13_lv_pmos[ids]
+let op_sink_ua = 1e6 * @n.xint.xmn4.nsg13_lv_nmos[ids]
+let op_cascode_ua = 1e6 * @n.xint.xmn6.nsg13_lv_nmos[ids]
+let op_mirror_ua = 1e6 * @n.xint.xmp4.nsg13_lv_pmos[ids]
+let op_dummy_gate_na = 1e9 * @n.xint.xswd.nsg13_lv_nmos[ige]
+echo "op_ibo_ua = $&op_ibo_ua"
+echo "op_vbn2_ua = $&op_vbn2_ua"
+echo "op_vcn_ua = $&op_vcn_ua"
+echo "op_vcp_ua = $&op_vcp_ua"
+echo "op_tail_ua = $&op_tail_ua"
+echo "op_pair_ua = $&op_pair_ua"
+echo "op_sink_ua = $&op_sink_ua"
+echo "op_cascode_ua = $&op_cascode_ua"
+echo "op_mirror_ua = $&op_mirror_ua"
+echo "op_dummy_gate_na = $&op_dummy_gate_na"
 .endc
+* the AC runs at 1 MHz and the figures
+.include psrr_figures.inc
 .end
