@@ -12,18 +12,18 @@
 *   supply    VOUT and VCM per volt on VDDA, with everything on VDDA rippling: OTA, bias, column
 *             and the IREF source and its reference diode.
 * The AC runs and the arithmetic are in psrr_figures.inc, shared with the known-answer decks
-* tests/cases/psrr_*.sp (tests/psrr_figures.test). a_dm_db, a_cmp_db and a_vout_db are A_dm,
-* |VOUT - VCM| and |VOUT| per volt of VDDA, in dB.
+* tests/cases/psrr_*.sp (tests/psrr_figures.test). a_dm_db is A_dm; a_cmp_db and a_vout_db are
+* |VOUT - VCM| and |VOUT| per volt of VDDA; all in dB.
 * The loop is integrating (RST low, 16 weights 1, AE and PED high): this is the state in which
 * supply ripple turns into charge on Cf and then into counts; in reset the switch shorts Cf
 * and only the OTA's follower rejection shows. The operating point: 1 GOhm across Cf and an
-* ideal DC current IDC into SUM cancelling the 17 branches and the other DC currents at SUM,
+* ideal DC current IDC into SUM cancelling the 17 branches and every other DC current at SUM
+* (chiefly the dummy switch's gate current, 1.4 nA at ff_hot, 1 mV a pA through 1 GOhm),
 * stepped on VOUT itself until VOUT = VCM + 0.1 V within 1 mV; a trim that misses stops the run
-* before any figure. (Trimmed on the branch current alone, VOUT sat 0.05 V below VCM at tt and
-* 0.33 V below it at ff_hot: the dummy switch's gate current, 0.15 and 1.4 nA, is 1 mV per pA.)
-* op_*: currents of the integrator's devices at this operating point (the macro's bias, Id as
-* printed by the kit's model), in uA; op_dummy_gate_na is the gate current of the dummy switch
-* XSWD into SUM, in nA.
+* before any figure.
+* op_*: drain currents of the integrator's devices at this operating point (the macro's bias),
+* in uA, read by device name from the integrator's schematic; op_dummy_gate_na is the gate
+* current of the dummy switch XSWD into SUM, in nA.
 
 * SUPPLIES
 VDDA vdda 0 dc {vdd} ac 0

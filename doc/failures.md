@@ -337,3 +337,93 @@ trial point (a unit's cascode node, xcol.x9), and the bench fails on any such wa
 row got no figure at that crossing. The same logs read 70.0 deg for the reset loop and 69.6 deg
 for the integrating loop, against 60. Not mended: the search would need a start that keeps the
 units' cascode nodes defined (listed under crossings in signoff/pending).
+
+## Integrator supply rejection at 1 MHz under 40 dB (psrr bench, every corner; open)
+The stretch row psrr asks 40 dB from VDDA to VOUT - VCM, referred to the OTA's input through
+A_dm (the psrr bench's header). Figures below come from `taskset -c 3,4 signoff sim
+signoff/dewcim.toml psrr --corner C --samples 0` (extracted column, schematic bias and
+integrator) unless a scratch run is named; scratch runs are ngspice on copies of that run's
+deck and cells with the changes named, not committed.
+
+### The bench's operating point (psrr bench, ff_hot; closed)
+The bench set IDC, the DC current into SUM that stands in for the integration, from the branch
+current alone. The dummy switch XSWD, on while integrating with its gate at VDDA, also passes its
+gate current into SUM: 0.15 nA at tt, 1.38 nA at ff_hot (op_dummy_gate_na), and through the
+1 GOhm across Cf each pA is 1 mV. VOUT sat at 0.392 V at tt and 0.157 V at ff_hot instead of
+VCM + 0.1 V (0.543 and 0.587 V); at ff_hot the output cascode left saturation, A_dm fell to
+-1.7 dB and VOUT - VCM read 20.1 dB. IDC is now stepped on VOUT itself, and a trim that misses
+by more than 1 mV stops the run before any figure: 34.3 dB at ff_hot. This current is the
+likely source of the 0.22 nA that the noise bench's note above ("Integrating operating point
+0.2 V low") left unnamed; that bench's 85 C was not rerun for it.
+
+### Where VDDA reaches VOUT - VCM
+Scratch run: the psrr deck at each corner with the bias and integrator flattened and the VDDA
+pins of each group of devices on an AC source of their own, one AC run a group; each row is that
+group's |VOUT - VCM| over A_dm, in thousandths (0.01 is 40 dB). The groups add up, as phasors,
+to the bench's own figure at every corner.
+
+| path (devices whose VDDA pins ripple) | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| dummy switch: RSTB at VDDA, 52 fF of channel on SUM | 21.7 | 18.7 | 25.2 | 21.1 | 22.2 |
+| VCM divider: VCM's ripple through C_SUM/Cf | 16.9 | 11.5 | 21.9 | 16.6 | 17.2 |
+| OTA top mirror XMP3 to XMP6 | 9.0 | 20.9 | 5.7 | 9.1 | 9.0 |
+| VCASU divider: the unit currents through their gds | 7.5 | 8.6 | 6.8 | 7.6 | 7.4 |
+| VCP stack XMPC, XCVCP | 3.6 | 10.0 | 2.9 | 3.8 | 3.4 |
+| bias switch gates and inverters at VDDA | 2.5 | 2.5 | 2.6 | 2.6 | 2.2 |
+| column: steering gates, cells, write drivers | 2.3 | 1.5 | 2.8 | 2.2 | 2.4 |
+| the bench's IREF source | 1.4 | 1.9 | 1.1 | 1.4 | 1.3 |
+| IBO diode, its copies, the tail | 0.7 | 0.4 | 0.9 | 0.6 | 0.9 |
+| all together (psrr_db) | 20.6 (33.7) | 19.5 (34.2) | 19.3 (34.3) | 20.5 (33.8) | 20.8 (33.6) |
+
+So no single path sets the figure. At tt the two largest nearly cancel in phase (dummy
+-20.6 + 6.8j, VCM +8.8 - 14.4j, in thousandths); what is left is in quadrature, the currents
+into SUM that Cf integrates. The top mirror is largest at ss_cold, where XMP3 and XMP4 sit below
+their saturation voltage (Vds 0.217 V against 0.267 V; 0.259 against 0.270 V at tt; scratch op
+run). Without any integrator path and without VCM's, the bias, column and IREF paths alone give
+38.2, 37.3, 38.6, 38.2 and 38.4 dB at tt, ss_cold, ff_hot, sf and fs: the integrator cannot
+reach 40 dB by itself, and VCASU is the largest of those paths.
+
+### Three attempts, none kept
+Scratch psrr runs at the five corners (tt, ss_cold, ff_hot, sf, fs), then block runs of the
+third attempt with the changes in the cells.
+- Integrator only: reset switch W 8 to 2 um and dummy 4 to 1 um (a quarter of the dummy's
+  coupling), top mirror W 4 to 12 um (saturated at ss_cold): 34.5, 34.5, 34.4, 34.4, 34.5 dB.
+  The dummy's path had been cancelling VCM's; with it small, VCM's shows. The mirror alone at
+  12 um: 33.2, 33.1, 34.0, 33.3, 33.2 dB.
+- The same with a MIM capacitor from VCASU to VSSA in the bias: 0.5 pF 36.5, 37.9, 35.6, 36.5,
+  36.5 dB; 1 pF 37.9, 39.2, 36.8, 37.9, 37.8; 2 pF 38.6, 39.8, 37.8, 38.6, 38.6; with VCM's
+  capacitor doubled as well (on 1 pF): 38.2, 40.8, 36.2, 38.2, 38.2. VCASU's divider is about
+  200 kOhm: with 0.5 pF VCASU entered its 1 mV band only 1.04 us after the release at tt and
+  never at ss_cold, with 1 pF at none of tt, ss_cold, ff_hot (signoff sim bias, the capacitor in
+  the cell for the run), against the zero frame at 1.025 us. A larger VCM capacitor only turns
+  VCM's path into quadrature.
+- Line filters that ASSIST bypasses, in the cells: the VCM divider's node feeds the VCM line
+  through 2 MOhm (rhigh, 735 um) with 1 pF on the line, and VCASU's through 2.65 MOhm (975 um)
+  with 0.25 pF, each with an NMOS and a PMOS switch (W 1 um, L 0.13 um) across the resistor
+  while ASSIST is high; VCM's 2x assist divider removed; switch and dummy as in the first
+  attempt. psrr 48.6, 45.5, 43.0 dB at tt, ss_cold, ff_hot (signoff sim psrr bias, build/s/A1;
+  scratch sf 48.9, fs 48.4). The bias bench failed: VCASU never entered its 1 mV band at tt and
+  ss_cold (t_settle 99), nor PG at ss_cold. At VCASU's 0.54 to 0.57 V neither switch conducts
+  well (gate to source 0.52 to 0.66 V for the NMOS, with its body effect, and 0.54 to 0.57 V for
+  the PMOS), so at tt VCASU's divider node was still 9 mV low when ASSIST fell (scratch
+  transient of the bias deck) and the 1.1 us filter carried the error past the zero frame. With
+  the VCM filter, switch and dummy and no VCASU filter (signoff sim psrr bias error_split reset,
+  build/s/B1):
+  psrr 39.5, 38.3, 38.8 dB; VCM settled into its band earlier (0.29 to 0.39 us from release
+  against 0.64 to 0.70 us); but reset_residue read 0.40, 1.38 and 0.23 count against 0.25, the
+  smaller switch (R_on 3.0 to 3.3 kOhm) leaving too much of the 0.3 V excursion in 4 clocks.
+What would reach 40 dB, from the third attempt's figures: a VCASU filter below 0.2 MHz whose
+start-up bypass conducts at mid-rail at ss_cold, a VCM line filter, and a reset switch and dummy
+sized for both the residue and the dummy's path, proven by the bias bench, the error-split
+and reset benches, the supply sweep and the transfer deck's wake-up. The row stays missed at
+33.6 to 34.3 dB.
+
+### Comments moved out of the integrator's netlist
+XRDP's length was chosen for 0.7 nA of power-down current at ff_hot (the figure as the former
+comment gave it; its run is not recorded). The tail capacitor's and the pair's bulk histories
+are the entries "Frames after a short reset unlike the zero frame" and "Supply ripple reaches
+VOUT through the input pairs' wells" above; MIRD's clamp is in "Power-down current over the
+limit". The netlist's currents are the psrr bench's op_* figures at tt. Where a ratio is not the
+width's, the model's thresholds differ with width (scratch op run at tt): the 4 um PMOS diode
+XMPB has |Vt| 0.347 V, the 24 um tail XMT 0.381 V (4.28 uA, 3.4 times the diode); the 2 um NMOS
+diode XMNB has Vt 0.229 V, the 10 um sinks 0.198 V (9.79 uA, 7.6 times).
