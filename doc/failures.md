@@ -399,18 +399,19 @@ third attempt with the changes in the cells.
   VCM's path into quadrature.
 - Line filters that ASSIST bypasses, in the cells: the VCM divider's node feeds the VCM line
   through 2 MOhm (rhigh, 735 um) with 1 pF on the line, and VCASU's through 2.65 MOhm (975 um)
-  with 0.25 pF, each with an NMOS and a PMOS switch (W 1 um, L 0.13 um) across the resistor
-  while ASSIST is high; VCM's 2x assist divider removed; switch and dummy as in the first
-  attempt. psrr 48.6, 45.5, 43.0 dB at tt, ss_cold, ff_hot (`signoff sim signoff/dewcim.toml
-  psrr bias --corner tt,ss_cold,ff_hot --samples 0`; scratch sf 48.9, fs 48.4). The bias bench failed: VCASU never entered its 1 mV band at tt and
-  ss_cold (t_settle 99), nor PG at ss_cold. At VCASU's 0.54 to 0.57 V neither switch conducts
-  well (gate to source 0.52 to 0.66 V for the NMOS, with its body effect, and 0.54 to 0.57 V for
-  the PMOS), so at tt VCASU's divider node was still 9 mV low when ASSIST fell (scratch
-  transient of the bias deck) and the 1.1 us filter carried the error past the zero frame. With
-  the VCM filter, switch and dummy and no VCASU filter (the same command with error_split and
-  reset added): psrr 39.5, 38.3, 38.8 dB; VCM settled into its band earlier (0.29 to 0.39 us from release
-  against 0.64 to 0.70 us); but reset_residue read 0.40, 1.38 and 0.23 count against 0.25, the
-  smaller switch (R_on 3.0 to 3.3 kOhm) leaving too much of the 0.3 V excursion in 4 clocks.
+  with 0.25 pF, each with an NMOS and a PMOS switch (W 1 um, L 0.13 um) across the resistor while
+  ASSIST is high; VCM's 2x assist divider removed; switch and dummy as in the first attempt. psrr
+  48.6, 45.5, 43.0 dB at tt, ss_cold, ff_hot (`signoff sim signoff/dewcim.toml psrr bias --corner
+  tt,ss_cold,ff_hot --samples 0`; scratch sf 48.9, fs 48.4). The bias bench failed: VCASU never
+  entered its 1 mV band at tt and ss_cold (t_settle 99), nor PG at ss_cold. At VCASU's 0.54 to
+  0.57 V neither switch conducts well (gate to source 0.52 to 0.66 V for the NMOS, with its body
+  effect, and 0.54 to 0.57 V for the PMOS), so at tt VCASU's divider node was still 9 mV low when
+  ASSIST fell (scratch transient of the bias deck) and the 1.1 us filter carried the error past
+  the zero frame. With the VCM filter, switch and dummy and no VCASU filter (the same command with
+  error_split and reset added): psrr 39.5, 38.3, 38.8 dB; VCM settled into its band earlier (0.29
+  to 0.39 us from release against 0.64 to 0.70 us); but reset_residue read 0.40, 1.38 and 0.23
+  count against 0.25, the smaller switch (R_on 3.0 to 3.3 kOhm) leaving too much of the 0.3 V
+  excursion in 4 clocks.
 What would reach 40 dB, from the third attempt's figures: a VCASU filter below 0.2 MHz whose
 start-up bypass conducts at mid-rail at ss_cold, a VCM line filter, and a reset switch and dummy
 sized for both the residue and the dummy's path, proven by the bias bench, the error-split
