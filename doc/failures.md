@@ -411,10 +411,12 @@ third attempt with the changes in the cells.
   error_split and reset added): psrr 39.5, 38.3, 38.8 dB; VCM settled into its band earlier (0.29
   to 0.39 us from release against 0.64 to 0.70 us); but reset_residue read 0.40, 1.38 and 0.23
   count against 0.25, the smaller switch (R_on 3.0 to 3.3 kOhm) leaving too much of the 0.3 V
-  excursion in 4 clocks.
+  excursion in 4 clocks. Both filters with the switch and dummy at half their size instead (W 4
+  and 2 um; scratch): 42.1, 52.8, 38.0, 42.5, 41.7 dB, the dummy's path setting ff_hot.
 What would reach 40 dB, from the third attempt's figures: a VCASU filter below 0.2 MHz whose
-start-up bypass conducts at mid-rail at ss_cold, a VCM line filter, and a reset switch and dummy
-sized for both the residue and the dummy's path, proven by the bias bench, the error-split
+start-up bypass conducts at mid-rail at ss_cold, a VCM line filter, and a dummy whose coupling
+to VDDA is a quarter of today's (or whose gate is driven from a quieter level) with a reset
+switch that still meets the residue, proven by the bias bench, the error-split
 and reset benches, the supply sweep and the transfer deck's wake-up. The row stays missed at
 33.6 to 34.3 dB.
 
