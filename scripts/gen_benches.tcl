@@ -7,7 +7,7 @@
 
 set tclk 10.0        ;# ns
 set tedge 0.1        ;# ns, bench source edges
-set rsource 1k       ;# source resistance of every logic input but the clock
+set rsource 1k       ;# source resistance of every logic input and the clock
 set t_release 20.0   ;# ns, PD falls
 set t_first 5.0      ;# ns, first rising clock edge
 set iref 2u          ;# the bench's reference current (make iref-sweep moves it)
@@ -164,6 +164,9 @@ IREFB irg 0 $::iref
 VREF vdda vref 0
 XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
 XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
+* the mirror's gate decoupled to VDDA, as a current source's is: without it trap integration
+* stopped on this node at ss_cold
+CIR irg vdda 1p
 VIREF iref_m iref 0
 "
     return $text
@@ -172,9 +175,9 @@ VIREF iref_m iref 0
 proc sources {} {
     global events
     set text "
-* CLOCK, through a kit buffer as from a clock tree
+* CLOCK, 100 ps edges through 1 kOhm like the other inputs
 Vs_clk s_clk 0 pulse(0 {vdig} [format %.3fn $::t_first] 100p 100p 4.9n 10n)
-xb_clk clk s_clk vdd vss sg13g2_buf_1
+Rs_clk s_clk clk $::rsource
 
 * LOGIC INPUTS, 100 ps edges through 1 kOhm
 "
@@ -226,8 +229,8 @@ end
     return $text
 }
 
-# The whole macro's transient. Trapezoidal integration with steps up to 2 ns gave the same
-# transfer codes as gear with steps up to 0.5 ns at tt, ss_cold and ff_hot, in under half the time.
+# The whole macro's transient: trapezoidal integration with steps up to 2 ns, 30 % faster than
+# gear on the transfer deck with the same codes at tt and ss_cold (doc/failures.md).
 proc transient {t_stop} {
     return "option method=$::method
 tran 0.5n [format %.1fn $t_stop] 0 2n"
