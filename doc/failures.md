@@ -469,3 +469,47 @@ limit". The netlist's currents are the psrr bench's op_* figures at tt. Where a 
 width's, the model's thresholds differ with width (scratch op run at tt): the 4 um PMOS diode
 XMPB has |Vt| 0.347 V, the 24 um tail XMT 0.381 V (4.28 uA, 3.4 times the diode); the 2 um NMOS
 diode XMNB has Vt 0.229 V, the 10 um sinks 0.198 V (9.79 uA, 7.6 times).
+
+## Whole-macro runs: where the time goes, and solver settings compared (CI cost, H6 and H9)
+A profile of the transfer deck's first 2.6 us at tt (trapezoidal, 2 ns step cap, the clock from
+a kit buffer; `ngspice -b` on the run folder's deck with `rusage all` and the time vector
+written out) took 272 s for 15300 accepted time points, 5900 a microsecond, with 19 % of the
+trial points rejected and 87 % of the time in device evaluation. 70 % of the points lay within
+0.5 ns after a clock edge: each edge of the bench source is two breakpoints 100 ps apart, after
+each of which ngspice restarts at a few picoseconds and doubles its step, and the switching
+kit cells hold it there. WAKE took 47 points a clock, DEINT 80 (the comparator clocked).
+ngspice also forces trtol to 1 whenever XSPICE devices are present ("Reducing trtol to 1").
+
+What was tried, each on the whole transfer deck unless it says otherwise:
+- `set xtrtol=7` (ngspice's own trtol kept): 617 s against 904 s at tt with trap, but the codes
+  moved (63, 59 against 64, 60 at k = 16, 15); with gear it stopped on "timestep too small" at
+  2.6 us. Not kept.
+- The clock through 1 kOhm with 100 ps edges, like every other input, instead of a kit buffer:
+  24 % less time on 1 us of WAKE; on the whole deck, gear took 1036 s against 1226 s side by side
+  at tt, with the same codes at tt, ss_cold and ff_hot. Kept.
+- A clock from a smooth source (no breakpoints): stopped on "timestep too small". A clock with
+  200 ps edges: no gain. Not kept.
+- Gear against trap (H9), side by side, 2 ns step cap: at tt (7.665 us deck) trap 904 s, gear
+  1140 s, the same codes; at ss_cold trap stopped on "timestep too small" at 6.76 us (node irg,
+  the bench IREF mirror's gate) while gear finished in 1205 s (64, 60, 32, 4, 0, 32, then 31
+  under the ripple). The earlier run with IREF 20 % low stopped the same way at 4.9 us.
+- The bench IREF mirror's gate decoupled to VDDA by 1 pF, as a current source's gate is:
+  trap with the 1 kOhm clock then finished at ss_cold with IREF at 2 and 1.6 uA (778 s and 745 s)
+  and at tt (730 s), against 1036 to 1086 s for gear with the same clock, and the codes equal
+  gear's at tt and ss_cold. Kept: trap, the 1 kOhm clock and the decoupled mirror gate in every
+  generated whole-macro deck. `make iref-sweep` checks that the runs finish at 1.6 and 2.4 uA
+  at every corner; a failure there sends the decks back to gear.
+
+## Why the codes drop by a count with IREF 20 % low (transfer deck, H9)
+The error-split bench with the bench's IREF at 1.6, 2.0 and 2.4 uA at tt (copies of the deck,
+`signoff sim` at tt) gives the DC gain error of the unit sum against Id as -0.139, -0.121 and
+-0.106 count at k = 16: the mirror ratio follows IREF to 0.03 count, so the dual slope is
+ratio-metric at DC. The zero conversion's analog part, x0 (from DEINT's rise to VOUT's crossing
+of VCM), is 10.60, 9.42 and 8.63 clocks: the pedestal's 3.99 and a term that goes as 1/IREF,
+(x0 - 3.99) Id T = 42.3, 43.1 and 44.1 fC. That term is the integrator's input error while it
+sinks Id through Cf (SUM sits about 20 mV from VCM, Cf x 20 mV is 43 fC, since the OTA's
+transconductance follows IREF as Id does): VOUT crosses VCM that much later in every frame, and
+the zero subtraction removes it. What it moves is the zero conversion's place within a clock
+(frac_x0 0.60, 0.42 and 0.63), and a gain error of -0.11 to -0.14 count shows as a 1-count drop
+at k = 8 to 16 only where that place falls low. The drops of H9 (63, 59, 31 at 1.6 uA) are that
+quantisation, not a 1.5 % gain term.
