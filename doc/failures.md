@@ -510,6 +510,7 @@ of VCM), is 10.60, 9.42 and 8.63 clocks: the pedestal's 3.99 and a term that goe
 sinks Id through Cf (SUM sits about 20 mV from VCM, Cf x 20 mV is 43 fC, since the OTA's
 transconductance follows IREF as Id does): VOUT crosses VCM that much later in every frame, and
 the zero subtraction removes it. What it moves is the zero conversion's place within a clock
-(frac_x0 0.60, 0.42 and 0.63), and a gain error of -0.11 to -0.14 count shows as a 1-count drop
-at k = 8 to 16 only where that place falls low. The drops of H9 (63, 59, 31 at 1.6 uA) are that
-quantisation, not a 1.5 % gain term.
+(frac_x0 0.60, 0.42 and 0.63 before the comparator's offset and latency, which move it further),
+and a gain error of -0.11 to -0.14 count shows as a 1-count drop at k = 8 to 16 only where that
+place falls within about 0.1 count above a clock edge. The drops of H9 (63, 59, 31 at 1.6 uA)
+fit that quantisation; they do not need a 1.5 % gain term.
