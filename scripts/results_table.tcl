@@ -18,8 +18,6 @@ namespace eval ::results {
     # model. flow: OpenROAD on the controller.
     variable sources {
         transfer          extracted
-        supply            extracted
-        wakeup            extracted
         power             extracted
         powerdown         extracted
         supply_half_rate  extracted
