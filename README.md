@@ -122,9 +122,11 @@ gives it:
   own events (benches/model_transfer_tb.sv, typed out by scripts/gen_benches.tcl from the same
   event lists); its row model_transfer holds the model's transfer error to the transfer row's
   2 counts.
-- `model` (tt) makes the same parameters, runs the model and the transfer deck on transistors
-  (6.955 us of the whole macro) and prints agree_counts, the largest code difference (row
-  model_agree, 1 count).
+- `model` (tt) makes the same parameters, runs the model and the whole macro on transistors on
+  the transfer points alone (benches/model_points.sp and benches/model_points_tb.sv, typed out
+  from one event list: all-ones weights held in the cells, activations 0xFFFF, 0x7FFF, 0x00FF,
+  0x0001 and 0x0000 back to back from the PD release, 5.695 us) and prints agree_counts, the
+  largest code difference (row model_agree, 1 count).
 - `make model` runs the model's transfer bench at its built-in typical parameters in a second.
 - `make linearity` takes each corner's parameters from `signoff sim signoff/dewcim.toml
   model_params` and runs every k from 0 to 16 over 200 random weight and activation patterns each
