@@ -163,7 +163,7 @@ proc iref::main {root argv} {
         }
     }
     set command "make iref-sweep"
-    if {$argv ne ""} { append command " ([join $argv { }])" }
+    if {$argv ne ""} { set command "tclsh scripts/iref_sweep.tcl [join $argv { }]" }
     set f [open $out w]
     puts -nonewline $f [markdown $rows $command]
     close $f
