@@ -164,6 +164,8 @@ proc iref::main {root argv} {
     }
     set command "make iref-sweep"
     if {$argv ne ""} { set command "tclsh scripts/iref_sweep.tcl [join $argv { }]" }
+    if {[catch {exec git rev-parse --short HEAD} hash]} { set hash unknown }
+    append command "` on commit `$hash"
     set f [open $out w]
     puts -nonewline $f [markdown $rows $command]
     close $f
