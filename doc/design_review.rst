@@ -27,7 +27,8 @@ design, and the last column names what shows it. The review state (doc/review.md
        2 to 3 us, so the zero code holds a wrong Id
      - serious
      - Start-up assists on VBN and the PMOS line, released at WAKE clock 50
-     - wakeup bench, each line's settling time
+     - transfer deck (its first conversion, requested at the release, and each line's settling
+       time)
    * - DR3
      - ss_cold: a short NMOS reset switch at VCM is nearly off (R_on 20 to 300 kOhm); after PD or
        a timeout the residue is hundreds of counts
@@ -86,7 +87,7 @@ design, and the last column names what shows it. The review state (doc/review.md
      - serious
      - The ripple starts after the zero frame, on VDDA and VDD, and the rippled code is compared
        with a clean one
-     - supply bench
+     - transfer deck (its last k = 8 conversion repeated under the ripple)
    * - R3
      - READY and the CONV sampling were undefined, so weights could be rewritten during a frame
        that had already started
@@ -163,7 +164,7 @@ design, and the last column names what shows it. The review state (doc/review.md
      - serious
      - The capacitor cut to about 0.25 pF: 0.057 count, and the supply shift stays at 1 count at
        ss_cold and sf (without it, 2 counts at ss_cold)
-     - error-split bench (zero_frame_drift row); supply bench
+     - error-split bench (zero_frame_drift row); the transfer deck's supply figure
    * - V3
      - Review of the merged changes, ff_hot, tt, sf, fs: the dummy switch's 0.4 nA into SUM moved
        the noise bench's integrating operating point 0.4 V off, and the noise row got no figure
@@ -248,3 +249,51 @@ design, and the last column names what shows it. The review state (doc/review.md
      - None: the supply row is judged on the transistors; the model's c_sup is printed with the
        other parameters
      - model_params bench (c_sup at every corner)
+
+   * - H6
+     - CI on two cores: a whole run took 45 minutes on 8 cores and 265 core-minutes of
+       simulation, so a 2-core machine would pass the 120-minute stop, with the four-column array
+       still to come; every whole-macro run paid 1.5 us of wake-up before its first code, and
+       transfer, supply and wakeup each paid it at five corners
+     - serious
+     - One transfer run from power-down gives the transfer, pattern, wake-up and supply figures;
+       the model bench's transistor run covers the transfer points alone; the leg fault is aimed
+       at the error-split bench; the comparator bench's ramps start near the threshold; the
+       clock enters through 1 kOhm like every other input; trap integration with the bench
+       IREF mirror's gate decoupled (H9)
+     - the CI log (each run's wall time, the core-minutes); the README's 8-core and 2-core times
+   * - H7
+     - The locked rows moved: wake-up and supply now read the transfer run, and the psrr stretch
+       row is the rejection to VOUT - VCM referred to the OTA's input; the psrr bench printed
+       VOUT alone, which measures VCM's divider
+     - serious
+     - The transfer deck starts in power-down with all-ones weights held and CONV high from the
+       release (its first VALID is t_valid_us) and repeats its last k = 8 conversion under the
+       ripple (supply_shift); the psrr bench prints psrr_db on VOUT - VCM and psrr_vout_db beside
+       it
+     - transfer deck (wakeup and supply rows); psrr bench; tests transfer_figures.test and
+       psrr_figures.test
+   * - H8
+     - Bias bench: the power-down operating point did not converge and ngspice fell back to a
+       transient, so the start-up row was measured from a state that was not the true PD state
+     - moderate
+     - See doc/failures.md and the bias bench
+     - bias bench (bias_startup row)
+   * - H9
+     - Transfer deck with IREF 20 % low at ss_cold: trapezoidal integration stopped on "timestep
+       too small" 1 ns after a VALID and every later code was lost; the same happened at nominal
+       IREF on the merged deck
+     - serious
+     - The bench's IREF mirror gate decoupled to VDDA by 1 pF, as a current source's is; trap
+       kept after a side-by-side comparison with gear (30 % faster, the same codes at tt and
+       ss_cold); `make iref-sweep` runs the deck at 1.6 and 2.4 uA at every corner
+     - make iref-sweep (doc/iref-sweep.md); doc/failures.md, solver settings compared
+   * - A1
+     - The merged run ripples only its last k = 8 conversion, never the zero frame; a steady
+       ripple from the logic moves a code by the difference of its effect on the two, which the
+       row does not see
+     - moderate
+     - Partly taken: the row keeps the rippled conversion against a clean one; the case with the
+       ripple through the zero frame stays in `make supply-sweep` at every corner and is rerun
+       whenever the supply path changes
+     - make supply-sweep, case supply_zero_frame (doc/supply-sweep.md)
