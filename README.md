@@ -151,10 +151,13 @@ and a right code, once with CONV low and once held high (DR3, DR6); PD raised in
 DEINT with the clock running and stopped: the controller in PD within 1 ns, before any clock
 edge, no VALID from the interrupted frame, then wake-up and right codes (DR7); weights written
 while READY is high used by the next conversion, a CONV pulse inside a frame ignored, and five
-back-to-back frames with CONV held high, one VALID each and READY low between them (R3). On every
+back-to-back frames with CONV held high, one VALID each and READY low between them (R3); and a
+decision still on its way to CMP when PD, RST_N or RST rises, which must not reach CMP inside
+the clear, as the transistor latch's clear dominates (cmp_clear). On every
 falling edge it also checks RST high exactly in PD, WAKE, RST and IDLE, READY high exactly in
-IDLE, VALID one clock wide in END, and CODE moving only with VALID. It checked 29 codes against
-4 x popcount(W & A), each within 1 count; all were exact. The reset test gives each case its own
+IDLE, VALID one clock wide in END, and CODE moving only with VALID. It checked 30 codes against
+4 x popcount(W & A), each within 1 count; the worst differed by 1 (k = 16 reads 63 at the tt
+parameters, as in the model's transfer bench). The reset test gives each case its own
 controller from the simulator's power-up X: the inputs at X, 0, 1, or X with RST_N and PD
 inactive, the clock running, X, stopped low or stopped high, and the reset by RST_N or by PD;
 every output is checked in reset before any clock edge and again 8 clocks after the release, with
