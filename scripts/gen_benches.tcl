@@ -11,7 +11,7 @@ set rsource 1k       ;# source resistance of every logic input and the clock
 set t_release 20.0   ;# ns, PD falls
 set t_first 5.0      ;# ns, first rising clock edge
 set iref 2u          ;# the bench's reference current (make iref-sweep moves it)
-set method trap      ;# integration method of the whole-macro transients
+set method gear      ;# integration method of the whole-macro transients
 set xtrtol ""        ;# trtol kept with XSPICE devices present ("": ngspice's own choice, 1)
 
 # rising clock edge n, in ns
@@ -164,9 +164,6 @@ IREFB irg 0 $::iref
 VREF vdda vref 0
 XIRD irg irg vref vref sg13_lv_pmos w=2u l=4u
 XIR iref_m irg vdda vdda sg13_lv_pmos w=2u l=4u
-* the mirror's gate decoupled to VDDA, as a current source's is: without it trap integration
-* stopped on this node at ss_cold
-CIR irg vdda 1p
 VIREF iref_m iref 0
 "
     return $text
@@ -229,8 +226,9 @@ end
     return $text
 }
 
-# The whole macro's transient: trapezoidal integration with steps up to 2 ns, 30 % faster than
-# gear on the transfer deck with the same codes at tt and ss_cold (doc/failures.md).
+# The whole macro's transient, steps up to 2 ns. Gear, not trapezoidal: trap is 30 % faster with
+# the same codes, but it stopped on "timestep too small" at ss_cold and in the supply sweep at
+# sf (doc/failures.md).
 proc transient {t_stop} {
     return "option method=$::method
 tran 0.5n [format %.1fn $t_stop] 0 2n"

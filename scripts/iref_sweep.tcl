@@ -12,10 +12,10 @@ namespace eval iref {
     variable figures {err_max pattern_errors t_valid_us supply_shift}
 }
 
-# BENCH NAMES: 1.6u -> transfer_iref_1p6 (with _gear for the other method)
+# BENCH NAMES: 1.6u -> transfer_iref_1p6 (with _trap for the other method)
 proc iref::bench {value method} {
     set name transfer_iref_[string map {. p u ""} $value]
-    if {$method ne "trap"} { append name _$method }
+    if {$method ne "gear"} { append name _$method }
     return $name
 }
 
@@ -126,7 +126,7 @@ proc iref::wall {dir} {
 proc iref::main {root argv} {
     set workers [string trim [exec nproc]]
     set values {1.6u 2.4u}
-    set method trap
+    set method gear
     set corners {tt ss_cold ff_hot sf fs}
     set out doc/iref-sweep.md
     foreach {option value} $argv {

@@ -29,24 +29,24 @@ test table-verdicts {a run within every row reads met, one over any row missed} 
     set rows {}
     foreach {name value} {ok 1.6u missed 2.4u} {
         lassign [iref::result [file join $cases $name.log]] state codes figs note
-        lappend rows [list $value trap tt $state $codes $figs $note 900]
+        lappend rows [list $value gear tt $state $codes $figs $note 900]
     }
     lassign [iref::result [file join $cases stopped.log]] state codes figs note
-    lappend rows [list 1.6u trap ss_cold $state $codes $figs $note ""]
+    lappend rows [list 1.6u gear ss_cold $state $codes $figs $note ""]
     set lines [lsearch -all -inline [split [iref::markdown $rows test] \n] {| *}]
     list [string match {*| rows met, 900 s |} [lindex $lines 1]] \
         [string match {*| a row missed, 900 s |} [lindex $lines 2]] \
         [string match {*| failed (*Timestep too small*) |} [lindex $lines 3]]
 } -result {1 1 1}
 
-test bench-names {names carry the current and a method other than trap} -body {
-    list [iref::bench 1.6u trap] [iref::bench 2.4u gear]
-} -result {transfer_iref_1p6 transfer_iref_2p4_gear}
+test bench-names {names carry the current and a method other than gear} -body {
+    list [iref::bench 1.6u gear] [iref::bench 2.4u trap]
+} -result {transfer_iref_1p6 transfer_iref_2p4_trap}
 
 test decks-written {the decks differ from the transfer deck in IREF and the method alone} -body {
     set dir [file join [temporaryDirectory] iref-[pid]]
-    iref::write_decks $root $dir {1.6u} gear
-    set f [open [file join $dir transfer_iref_1p6_gear.sp]]
+    iref::write_decks $root $dir {1.6u} trap
+    set f [open [file join $dir transfer_iref_1p6_trap.sp]]
     set deck [read $f]
     close $f
     set f [open [file join $root benches transfer.sp]]
@@ -54,7 +54,7 @@ test decks-written {the decks differ from the transfer deck in IREF and the meth
     close $f
     file delete -force $dir
     set ref [string map {"IREFB irg 0 2u" "IREFB irg 0 1.6u" "* IREF, 2 uA" "* IREF, 1.6 uA"
-        "option method=trap" "option method=gear"} $ref]
+        "option method=gear" "option method=trap"} $ref]
     expr {$deck eq $ref}
 } -result 1
 

@@ -496,9 +496,11 @@ What was tried, each on the whole transfer deck unless it says otherwise:
 - The bench IREF mirror's gate decoupled to VDDA by 1 pF, as a current source's gate is:
   trap with the 1 kOhm clock then finished at ss_cold with IREF at 2 and 1.6 uA (778 s and 745 s)
   and at tt (730 s), against 1036 to 1086 s for gear with the same clock, and the codes equal
-  gear's at tt and ss_cold. Kept: trap, the 1 kOhm clock and the decoupled mirror gate in every
-  generated whole-macro deck. `make iref-sweep` checks that the runs finish at 1.6 and 2.4 uA
-  at every corner; a failure there sends the decks back to gear.
+  gear's at tt and ss_cold. But the supply sweep on those decks stopped again on "timestep too
+  small" (supply_half_50 at sf, 3.125 us, cause unrecorded) while 18 other runs finished.
+- Kept: gear, the only method that finished every run, with the 1 kOhm clock; the decoupling
+  capacitor went out again with trap. Trap's 30 % stays unclaimed: a method that stops one run
+  in twenty would stop CI.
 
 ## Why the codes drop by a count with IREF 20 % low (transfer deck, H9)
 The error-split bench with the bench's IREF at 1.6, 2.0 and 2.4 uA at tt (copies of the deck,
