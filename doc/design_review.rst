@@ -259,8 +259,7 @@ design, and the last column names what shows it. The review state (doc/review.md
      - One transfer run from power-down gives the transfer, pattern, wake-up and supply figures;
        the model bench's transistor run covers the transfer points alone; the leg fault is aimed
        at the error-split bench; the comparator bench's ramps start near the threshold; the
-       clock enters through 1 kOhm like every other input; trap integration with the bench
-       IREF mirror's gate decoupled (H9)
+       clock enters through 1 kOhm like every other input (about 15 % less time a run)
      - the CI log (each run's wall time, the core-minutes); the README's 8-core and 2-core times
    * - H7
      - The locked rows moved: wake-up and supply now read the transfer run, and the psrr stretch
@@ -284,9 +283,10 @@ design, and the last column names what shows it. The review state (doc/review.md
        too small" 1 ns after a VALID and every later code was lost; the same happened at nominal
        IREF on the merged deck
      - serious
-     - The bench's IREF mirror gate decoupled to VDDA by 1 pF, as a current source's is; trap
-       kept after a side-by-side comparison with gear (30 % faster, the same codes at tt and
-       ss_cold); `make iref-sweep` runs the deck at 1.6 and 2.4 uA at every corner
+     - Gear for every whole-macro deck, after a side-by-side comparison: trap is 30 % faster
+       with the same codes at tt and ss_cold, but it stopped at ss_cold at nominal IREF and,
+       with the bench IREF mirror's gate decoupled, once in the supply sweep at sf; `make
+       iref-sweep` runs the deck at 1.6 and 2.4 uA at every corner
      - make iref-sweep (doc/iref-sweep.md); doc/failures.md, solver settings compared
    * - A1
      - The merged run ripples only its last k = 8 conversion, never the zero frame; a steady
