@@ -106,13 +106,30 @@ proc sweep::worst {results} {
     return $best
 }
 
-# the commit the runs were made on, with a note when the tree differs from it
+# The commit the runs are made on, taken when they start and kept in build/sweep/commit so that
+# "report" names it too; a tree that differs from it (its own table aside) says so.
 proc sweep::commit {} {
-    if {[catch {exec git rev-parse --short HEAD} hash]} { return "an unknown commit" }
-    if {![catch {exec git status --porcelain --untracked-files=no} changes] && $changes ne ""} {
-        return "commit $hash with uncommitted changes"
+    set path build/sweep/commit
+    if {[file exists $path]} {
+        set f [open $path]
+        set text [string trim [read $f]]
+        close $f
+        return $text
     }
-    return "commit $hash"
+    if {[catch {exec git rev-parse --short HEAD} hash]} {
+        set text "an unknown commit"
+    } else {
+        set text "commit $hash"
+        if {![catch {exec git status --porcelain --untracked-files=no} changes]} {
+            set changes [lsearch -all -inline -not -glob [split $changes \n] "*$sweep::table"]
+            if {[llength $changes]} { append text " with uncommitted changes" }
+        }
+    }
+    file mkdir build/sweep
+    set f [open $path w]
+    puts $f $text
+    close $f
+    return $text
 }
 
 proc sweep::markdown {results command} {
@@ -252,7 +269,8 @@ proc sweep::main {argv} {
         foreach case $cases { lappend jobs [list $case $corner] }
     }
     set queue $jobs
-    file mkdir build/sweep
+    file delete -force build/sweep/commit
+    commit
     write_table
     next_job
     vwait sweep::finished
