@@ -144,6 +144,7 @@ proc iref::main {root argv} {
     }
     if {$method ni {trap gear}} { error "method '$method' is neither trap nor gear" }
     cd $root
+    if {[catch {exec git rev-parse --short HEAD} hash]} { set hash unknown }
     set dir [file join build iref]
     write_decks $root $dir $values $method
     set benches {}
@@ -164,7 +165,6 @@ proc iref::main {root argv} {
     }
     set command "make iref-sweep"
     if {$argv ne ""} { set command "tclsh scripts/iref_sweep.tcl [join $argv { }]" }
-    if {[catch {exec git rev-parse --short HEAD} hash]} { set hash unknown }
     append command "` on commit `$hash"
     set f [open $out w]
     puts -nonewline $f [markdown $rows $command]
