@@ -48,10 +48,16 @@ xcol sum dump vbn vcasu ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae ae
 + ped wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl d we vdda vssa dewcim_column
 xbias iref pd deint assist sum dump vbn vcasu vcm ibo vdda vssa dewcim_bias
 xint sum vcm vout rst pd ibo vdda vssa dewcim_integrator
+* every cell holds a 1, set on both sides of its latch: with Q alone held, the power-down
+* operating point had to find QB through the latch's loop at -40 C and fell back on ngspice's
+* transient method (ss_cold)
 .ic v(xcol.q0)={vdd} v(xcol.q1)={vdd} v(xcol.q2)={vdd} v(xcol.q3)={vdd} v(xcol.q4)={vdd}
 + v(xcol.q5)={vdd} v(xcol.q6)={vdd} v(xcol.q7)={vdd} v(xcol.q8)={vdd} v(xcol.q9)={vdd}
 + v(xcol.q10)={vdd} v(xcol.q11)={vdd} v(xcol.q12)={vdd} v(xcol.q13)={vdd} v(xcol.q14)={vdd}
 + v(xcol.q15)={vdd}
+.ic v(xcol.qb0)=0 v(xcol.qb1)=0 v(xcol.qb2)=0 v(xcol.qb3)=0 v(xcol.qb4)=0 v(xcol.qb5)=0
++ v(xcol.qb6)=0 v(xcol.qb7)=0 v(xcol.qb8)=0 v(xcol.qb9)=0 v(xcol.qb10)=0 v(xcol.qb11)=0
++ v(xcol.qb12)=0 v(xcol.qb13)=0 v(xcol.qb14)=0 v(xcol.qb15)=0
 
 * LOADS: wire estimates as in the macro netlist (runs between blocks; the column's own wiring
 * comes with its extraction), the comparator's inputs on VOUT and VCM

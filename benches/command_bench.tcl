@@ -114,9 +114,9 @@ CCMP vout vssa 65f
 
 # Control lines that set the integrating operating point: with RST high IDC learns the
 # branches' current (twice, the second time with SUM at VCM as while integrating); then RST
-# goes low and IDC is trimmed until VOUT sits 0.1 V above VCM across the 1 GOhm of RDC.
-# Needs VRST, IDC (ideal, into SUM), RDC = 1 GOhm across Cf and VBR in series with the
-# column's SUM pin.
+# goes low and IDC is trimmed until VOUT sits 0.1 V above VCM across RDC.
+# Needs VRST, IDC (ideal, into SUM), RDC across Cf (1 GOhm in noise.tcl, 10 MOhm in
+# stability.tcl) and VBR in series with the column's SUM pin.
 set ::integrating_op {
 set numdgt=12
 * straight to gmin stepping: the bisection's trial points put VOUT on a rail, and a direct
@@ -130,10 +130,10 @@ alter idc dc = idcn
 op
 * integrating: IDC cancels the branches, less what puts VOUT at VCM + 0.1 V. A first guess
 * from the branch current alone leaves out whatever else flows into SUM (0.22 nA at tt and
-* 85 C, 0.1 mV a pA across RDC), which put VOUT 0.2 V low or on a rail; so IDC is bisected
+* 85 C, 0.22 V across 1 GOhm), which put VOUT 0.2 V low or on a rail; so IDC is bisected
 * within 50 nA of it, VOUT falling as IDC rises. Each op is a new plot, so the bracket is
 * carried in variables.
-let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / 1e9
+let idcn = i(vbr) - (0.1 + v(vcm) - v(sum)) / @rdc[resistance]
 let idc_lo = idcn - 50e-9
 let idc_hi = idcn + 50e-9
 set idc_lo = "$&idc_lo"

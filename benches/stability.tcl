@@ -110,8 +110,12 @@ $::loads
 * LOOP INJECTION
 VINJ sumi sum dc 0 ac 1
 IINJ 0 sum dc 0 ac 0
-* DC PATH FOR THE INTEGRATING OPERATING POINT (open in reset: IDC learns the branches)
-RDC vout sum 1g
+* DC PATH FOR THE INTEGRATING OPERATING POINT (open in reset: IDC learns the branches).
+* 10 MOhm: a bisection trial 50 nA off lifts SUM by 0.5 V at most, inside the range where the
+* unit switches conduct; across 1 GOhm it pushed SUM past them, and the units' cascode nodes,
+* carrying no current, left a singular matrix (ff, -40 C, 1.32 V). Its pole with Cf (7 kHz)
+* is far below the loop's unity gain.
+RDC vout sum 10meg
 IDC 0 sum dc 0
 .control
 set num_threads=1

@@ -231,6 +231,40 @@ test noise-groups {devices fall in their groups} -body {
     }
 } -result {0 {unit unit iref bias vcm reset ota ota other}}
 
+# COMMAND_BENCH.TCL: INTEGRATING OPERATING POINT ON A KNOWN LOOP
+# Runs the shared bisection on tests/cases/integrating_toy.cir with RDC as given (none: left
+# out) and returns {status VOUT-VCM}.
+proc integrating_toy {rdc} {
+    set circuit [read [open [file join $::cases integrating_toy.cir]]]
+    if {$rdc ne ""} {
+        append circuit "RDC vout sum $rdc\n"
+    }
+    set body "set deck \"[string map {\" \\\" \[ \\\[ \] \\\] $ \\$} $circuit]\"
+append deck \".control\\nset num_threads=1\\n\" \$::integrating_op \"\\nlet dv = v(vout) - v(vcm)\\necho \\\"dv = \\\$&dv\\\"\\n.endc\\n.end\\n\"
+cd [list $::tmp]
+write_file toy.sp \$deck
+set log \[run_ngspice [list $::tmp] toy.sp\]
+puts \[figure \$log dv toy.log\]"
+    return [child {command_bench.tcl} $body]
+}
+
+test integrating-op-gigaohm {VOUT ends 0.1 V above VCM across 1 GOhm (the noise bench's RDC)} -body {
+    lassign [integrating_toy 1g] status out
+    if {$status != 0} { return "failed: $out" }
+    expr {abs($out - 0.1) < 1e-3}
+} -result 1
+
+test integrating-op-ten-megohm {VOUT ends 0.1 V above VCM across 10 MOhm (the stability bench's RDC)} -body {
+    lassign [integrating_toy 10meg] status out
+    if {$status != 0} { return "failed: $out" }
+    expr {abs($out - 0.1) < 1e-3}
+} -result 1
+
+test integrating-op-no-rdc {without RDC the first guess has no resistance to read and the run fails} -body {
+    lassign [integrating_toy ""] status out
+    list $status [string match "*ngspice reports*" $out]
+} -result {1 1}
+
 # WHOLE BENCHES WITHOUT THEIR INPUTS
 test stability-no-run-folder {stability.tcl without SIGNOFF_DIR fails} -body {
     set saved [array get ::env SIGNOFF_DIR]

@@ -330,10 +330,86 @@ write stopped the run after 15 minutes. The copy now includes the run folder's o
 netlist, the bench checks both copies, and the command benches fail on any "failed to load"
 line.
 
-## Stability bench stopped at a crossing (stability bench, ff, -40 C, 1.32 V, bcs; open)
-In the crossings run of this landing, the stability bench's integrating-loop operating point,
-found by bisecting a DC current with gmin stepping, printed a singular-matrix warning at one
-trial point (a unit's cascode node, xcol.x9), and the bench fails on any such warning, so the
-row got no figure at that crossing. The same logs read 70.0 deg for the reset loop and 69.6 deg
-for the integrating loop, against 60. Not mended: the search would need a start that keeps the
-units' cascode nodes defined (listed under crossings in signoff/pending).
+## Stability bench stopped at a crossing (stability bench, ff, -40 C, 1.32 V, bcs; closed)
+In the crossings run, the stability bench's integrating-loop operating point, found by
+bisecting a DC current IDC into SUM with gmin stepping, printed a singular-matrix warning at one
+trial point (a unit's cascode node, xcol.x9), and the bench fails on any such warning, so the row
+got no figure at that crossing; the same logs read 70.0 deg (reset loop) and 69.6 deg
+(integrating loop). Cause: a trial IDC up to 50 nA off the branches' current had only RDC, then
+1 GOhm across Cf, to flow through, so on the way to the trial's solution SUM could be pushed far
+above the range where the unit switches conduct; their drains, the cascode nodes, then carried no
+current and had no other DC path. Fix (benches/stability.tcl): RDC is 10 MOhm, so a trial 50 nA
+off moves SUM by 0.5 V at most; its pole with Cf (7 kHz) is far below the loop's unity gain
+(18 to 31 MHz over the 13 corners). The shared bisection (benches/command_bench.tcl) takes RDC's value from the deck
+for its first guess instead of assuming 1 GOhm. A scratch copy of that crossing's deck with
+10 MOhm gave 69.63 deg against 69.60 deg with 1 GOhm, without the warning. The bench's error
+handling is unchanged. Runs: `signoff sim extra/crossings.toml stability --corner ff_cold_hv
+--samples 0` gave pm_deg 70.02 and pm_int_deg 69.63 (schematic integrator); the 13 corners'
+runs are listed in the section below.
+
+## Bias start-up late at ff, 85 C, 1.32 V with wcs passives (bias, crossing; closed)
+The bias bench missed its 0.2 % bands there: PG and IBO were still outside at the end of the run.
+Cause: three things lift X at the release and all follow VDDA: the kick capacitor from PDB
+(0.46 pF of 1.37 pF), the start-up OTA's tail rising under its input pair's gate capacitance (AI
+is joined to X), and the bench's IREF node, held at VDDA in power-down. At 1.32 V X reached
+0.71 V against a final 0.276 V, VBN overshot by 117 mV, and the loop's slow root, about
+Cz (Rz + 1/gm of the twenty reference devices), is longest at 85 C with wcs resistors: VBN was
+still 2.6 mV high when ASSIST fell and PG 11 mV low (scratch copy of the bias deck). Fix
+(cells/dewcim_bias.spice, loop compensation): the zero's resistor is a triode NMOS with its gate
+at VDDA (27 kOhm at tt) in place of the 36 kOhm rhigh resistor, so the loop is faster at the
+high supply, and the kick is 0.37 pF of 1.54 pF. Attempts at a kick that does not follow VDDA,
+none kept (scratch copies of the bias and assist_stability decks, 13 corners each):
+- An NMOS diode's level on the kick capacitor's far side, fed from a PMOS while ASSIST is high:
+  the level follows VDDA at a fifth of the rate, but at 85 C the slow PMOS's smaller current
+  cancels the slow NMOS's higher threshold: 376 mV at ss, 1.08 V against 372 mV at ff, 1.32 V,
+  where X's final values differ by 93 mV. The start-up missed at either one of those two
+  corners for every ratio tried. An ideal 40 uA into a W/L = 20/2 diode would have tracked X's
+  final value within 16 mV at all 13 corners, but no fixed current exists at the release
+  besides IREF, which goes to X.
+- The same diode fed through an rhigh resistor: its level moved 50 mV between bcs and wcs
+  resistors at ff, 85 C, 1.32 V.
+- A capacitor from XC to VBN, so that XC follows VBN's rise: XC's clamp at ASSIST's fall pulled
+  VBN down through it, and no corner settled.
+So the kick still follows VDDA, sized between the two hot corners: with 15.3 um sides the last
+line settled at 0.968 us at ss, 85 C, 1.08 V, with 16.7 um at 1.036 us at ff, 85 C, 1.32 V, wcs;
+15.6 um gives 0.937 and 0.935 us there (bias bench, 13 corners, listed below).
+
+## Start-up loop phase margin under 60 deg at the low supply (bias, crossings; closed)
+The assist_stability bench gave 57.6 deg at ss, -40 C, 1.08 V, bcs and 59.3 deg at ff, 85 C,
+1.08 V. Cause: the OTA's tail is a PMOS with its gate at VSSA, so the follower's pole falls with
+the supply, and a bcs resistor puts the zero higher. A larger fixed resistor lowered the margin
+where the OTA is fast (31 deg at ss, -40 C, 1.32 V with 16 um of rhigh: the pole of X's own
+capacitance with the resistor); a larger capacitor with 30 kOhm held every corner above 69 deg
+but lost the start-up row at ss_cold, ss, 85 C, 1.08 V and ff, 85 C, 1.32 V, wcs (the slow root
+grows with Cz); a wider OTA tail moved the margin by 1.5 deg. Fix: the triode NMOS above, whose
+resistance rises at the low supply and falls at the high one, with 1.54 pF.
+
+## Power-down operating point converged only by the transient method (bias bench, cold; H8)
+The bias bench's start-up began from an operating point that ngspice found only by its
+transient method at ss_cold (and, in scratch copies, at other -40 C corners), so the power-down
+state it started from was not a solved DC state. Cause: in power-down many stack nodes are held
+by nothing but off devices, whose leakage at -40 C is femtoamps: in the bias block DUMP (with
+ID and the column's branch drains), the OTA bias sink's drain IBOS and the DUMP buffer's tail
+DT; in the integrator its OTA's tail, folding and mirror nodes (TAIL, F1, F2, T1, T2, MIRD,
+VCPS) and SUM with VOUT through the closed reset switch. The bench also held each latch by Q
+alone, so the operating point had to find QB through the latch's loop. Whether gmin and source
+stepping got through depended on small changes anywhere (a 10 kOhm resistor on DUMP, or any
+other node, changed the outcome). 1 GOhm from each of those nodes to VSSA let the point
+converge directly at all 13 corners for three different bias netlists, and neither the bias
+block's nodes nor the integrator's alone did. Fix: power-down clamps on DUMP, IBOS and DT
+(cells/dewcim_bias.spice), and both sides of every latch in the bench's .ic (benches/bias.sp).
+With them no bias run of the 13 corners printed "Transient op" (bias bench, listed below).
+Still open: the integrator's floating nodes are the other half of the cause and its cell is
+not changed here; with them unheld the convergence may again depend on small changes. The
+clamps raise the power-down current of the bias bench's circuit at ff_hot from 108.0 to
+116.0 nA (its operating point with PD high, scratch copy of the bias deck; the powerdown bench,
+whole macro, was not run).
+
+## Comments in the bias block that no longer matched its operating point (bias, tt)
+The VCM divider's comment said 6.4 uA and the unit cascode replicas "ten copies at 1 uA"; the
+operating point at tt (`signoff sim extra/bias_op.toml bias_op --corner tt --samples 0`) gives
+5.45 uA and 82 nA in each replica (824 nA through the resistors). Histories moved here from the
+netlist: with 0.4 uA the VCM divider took 1 to 2.7 us and was still 7 mV off at the zero frame;
+the start-up OTA's mirror at L = 8 um cost the loop 12 deg at ss_cold and sat 0.17 V above its
+output at ff_hot (16 mV of offset); at ff_hot VCASP passed its final value by about 65 mV after
+its kick and came back well before the zero frame (bias bench, first cut).
