@@ -65,8 +65,8 @@ XSPG PG PDB PGL VSSA sg13_lv_nmos w=2u l=0.13u
 * UNIT CASCODE GATE
 * A replica of the cascode near the unit's density (ten copies, 82 nA each, 824 nA through the
 * resistors) between two rhigh resistors of one width in 3:7, so the sources' drains sit at
-* 0.3 (VDDA - Vgs), 0.21 to 0.35 V over the corners, in saturation where a diode tracking Vt
-* was not
+* 0.3 (VDDA - Vgs), 0.21 to 0.35 V over the corners: a diode in place of the lower resistor
+* tracked Vt and left them out of saturation at ff_hot
 XVU1 VUT PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XRUT VUT VCASU VSSA rhigh w=0.5u l=245u
 XREP0 VCASU VCASU VREP VSSA sg13_lv_nmos w=0.5u l=1u
@@ -199,7 +199,7 @@ XC4 VCASP PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XC5 VBPD PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XC6 DM2 PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 * stack nodes that nothing else holds in power-down (DUMP with the column's branch drains, the
-* OTA bias sink's and the DUMP buffer's tails): at -40 C only femtoamps of leakage set them, and
+* OTA bias sink's drain, the DUMP buffer's tail): at -40 C only femtoamps of leakage set them, and
 * the bias bench's power-down operating point fell back on ngspice's transient method
 XC7 DUMP PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XC8 IBOS PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u

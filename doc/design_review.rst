@@ -180,14 +180,18 @@ design, and the last column names what shows it. The review state (doc/review.md
        on X is a third of VDDA, 0.44 V against a final VBN of 0.28 to 0.36 V, so VBN overshoots
        and PG and IBO are still outside their bands at the zero frame (about 0.05 count)
      - serious
-     - None yet: a kick that does not follow VDDA, resized with the loop's zero; listed in
-       signoff/pending
+     - The kick is 0.37 pF of 1.54 pF and still follows VDDA (three attempts at one that does
+       not, in doc/failures.md); the zero's resistor is a triode NMOS gated by VDDA, which makes
+       the loop faster at the high supply. The last line is in its band at 0.935 us there and
+       0.937 us at ss, 85 C, 1.08 V (bias bench, schematic bias, extracted column)
      - crossings (doc/crossings.md), bias bench
    * - W2
      - Review of the start-up loop, ss at -40 C and 1.08 V with bcs passives, and ff at 85 C and
        1.08 V (crossings): the loop's phase margin is 57.6 and 59.3 deg against 60
      - moderate
-     - None yet: the loop's zero resized together with W1; listed in signoff/pending
+     - The zero's resistor is a triode NMOS gated by VDDA, higher at the low supply and lower at
+       the high one, with 1.54 pF: at least 62.5 deg at the 13 corners (assist_stability bench);
+       a row at ff_hot and 1.08 V (assist_stability_ff_lv) holds the fast crossing in CI
      - crossings (doc/crossings.md), assist_stability bench
    * - W3
      - Review of the start-up loop, ss_cold at 85 C: a trial operating point of the noise bench's

@@ -85,8 +85,8 @@ The planted faults were each caught in the same run: the reset switch at minimum
 4 to 7 counts), the clamp of CODE at 0 left out (2 controller-bench failures), and the layout slip
 in the drawing script (netgen LVS mismatch in signoff/dewcim_column.toml).
 
-Open items are in signoff/pending: the crossings that miss (doc/crossings.md), the CI time, and
-the kit-rule script that signoff's DRC stands for. The PSRR stretch row is missed (about 10 dB):
+Open items are in signoff/pending: what the crossings (doc/crossings.md) leave open, the CI time,
+and the kit-rule script that signoff's DRC stands for. The PSRR stretch row is missed (about 10 dB):
 it is printed and gates nothing; the supply row, which it stands behind, is met.
 
 CI time, measured on this machine with `bash .ci/run` on clean clones (the log prints the wall

@@ -104,11 +104,11 @@ The project's own rows (the design review's cases), all met:
 | Model's transfer error | 2 counts | 1 | 0 | 0 | 1 | 0 | model (model_params) |
 
 The corner crossings (ss and ff at both ends of supply and temperature, the passives' far
-corners, sf and fs cold at 1.08 V) are in doc/crossings.md. Three cases there are open and listed
-in signoff/pending: the bias start-up's bands at ff, 85 C, 1.32 V with wcs passives; the start-up
-loop's phase margin (57.6 and 59.3 deg against 60) at ss, -40 C, 1.08 V with bcs passives and at
-ff, 85 C, 1.08 V; and the stability bench, which stopped on a solver warning at ff, -40 C, 1.32 V
-with bcs passives, its logs reading 70.0 and 69.6 deg.
+corners, sf and fs cold at 1.08 V) are in doc/crossings.md. The three cases that were open at
+the CI run above are mended since, on a new start-up loop (doc/failures.md): the bias start-up at
+ff, 85 C, 1.32 V with wcs passives, the start-up loop's phase margin at ss, -40 C, 1.08 V with
+bcs passives and at ff, 85 C, 1.08 V, and the stability bench's stop at ff, -40 C, 1.32 V. The
+start-up rows in the table above are from that run, before the change.
 
 ## The model
 

@@ -352,7 +352,7 @@ The bias bench missed its 0.2 % bands there: PG and IBO were still outside at th
 Cause: three things lift X at the release and all follow VDDA: the kick capacitor from PDB
 (0.46 pF of 1.37 pF), the start-up OTA's tail rising under its input pair's gate capacitance (AI
 is joined to X), and the bench's IREF node, held at VDDA in power-down. At 1.32 V X reached
-0.71 V against a final 0.276 V, VBN overshot by 117 mV, and the loop's slow root, about
+0.72 V where VBN ends at 0.276 V, VBN overshot by 117 mV, and the loop's slow root, about
 Cz (Rz + 1/gm of the twenty reference devices), is longest at 85 C with wcs resistors: VBN was
 still 2.6 mV high when ASSIST fell and PG 11 mV low (scratch copy of the bias deck). Fix
 (cells/dewcim_bias.spice, loop compensation): the zero's resistor is a triode NMOS with its gate
@@ -361,12 +361,12 @@ high supply, and the kick is 0.37 pF of 1.54 pF. Attempts at a kick that does no
 none kept (scratch copies of the bias and assist_stability decks, 13 corners each):
 - An NMOS diode's level on the kick capacitor's far side, fed from a PMOS while ASSIST is high:
   the level follows VDDA at a fifth of the rate, but at 85 C the slow PMOS's smaller current
-  cancels the slow NMOS's higher threshold: 376 mV at ss, 1.08 V against 372 mV at ff, 1.32 V,
-  where X's final values differ by 93 mV. The start-up missed at either one of those two
-  corners for every ratio tried. An ideal 40 uA into a W/L = 20/2 diode would have tracked X's
+  cancels the slow NMOS's higher threshold: 376 mV at ss, 1.08 V against 373 mV at ff, 1.32 V,
+  where X's final values differ by 93 mV. Each of the eight ratios tried missed the start-up
+  row at ss_cold, at ss, 85 C, 1.08 V or at ff, 85 C, 1.32 V with wcs passives. An ideal 40 uA into a W/L = 20/2 diode would have tracked X's
   final value within 16 mV at all 13 corners, but no fixed current exists at the release
   besides IREF, which goes to X.
-- The same diode fed through an rhigh resistor: its level moved 50 mV between bcs and wcs
+- The same diode fed through an rhigh resistor: its level moved about 50 mV between bcs and wcs
   resistors at ff, 85 C, 1.32 V.
 - A capacitor from XC to VBN, so that XC follows VBN's rise: XC's clamp at ASSIST's fall pulled
   VBN down through it, and no corner settled.
@@ -413,3 +413,29 @@ netlist: with 0.4 uA the VCM divider took 1 to 2.7 us and was still 7 mV off at 
 the start-up OTA's mirror at L = 8 um cost the loop 12 deg at ss_cold and sat 0.17 V above its
 output at ff_hot (16 mV of offset); at ff_hot VCASP passed its final value by about 65 mV after
 its kick and came back well before the zero frame (bias bench, first cut).
+
+## Runs for the four sections above (bias start-up, its loop, power-down point, stability bench)
+Each `taskset -c 5,6 signoff sim CONFIG BENCH --corner CORNER --samples 0`, CONFIG
+signoff/dewcim.toml at tt, ss_cold, ff_hot, sf, fs and extra/crossings.toml at the crossings;
+bias and integrator schematic, column extracted (the stability bench uses the column's
+schematic, as it always has). Not run: an extracted bias block, the powerdown, transfer, supply
+and power benches.
+- bias (bias_startup, last line into its band, us): tt 0.822, ss_cold 0.874, ff_hot 0.687, sf
+  0.835, fs 0.829; ss_cold_hv 0.817, ss_hot_lv 0.937, ff_hot_lv 0.662, ff_cold_hv 0.798,
+  ss_cold_bcs 0.833, ff_hot_wcs 0.935, sf_cold_lv 0.845, fs_cold_lv 0.835. No run's log holds
+  "Transient op". With six mismatch samples each (a scratch row on bias.t_settle_us with
+  samples = 6, fixed seeds): 0.81 to 0.86 us at tt, 0.92 to 0.99 us at ss_hot_lv, 0.92 to
+  0.94 us at ff_hot_wcs.
+- assist_stability (deg): tt 71.0, ss_cold 69.9, ff_hot 70.2, sf 73.0, fs 69.2; ss_cold_hv
+  73.3, ss_hot_lv 76.1, ff_hot_lv 68.2, ff_cold_hv 64.0, ss_cold_bcs 62.5, ff_hot_wcs 77.3,
+  sf_cold_lv 68.5, fs_cold_lv 63.9.
+- stability (reset loop / integrating loop, deg): tt 70.1/70.0, ss_cold 68.2/68.7, ff_hot
+  71.4/71.1, sf 69.4/69.4, fs 70.8/70.7; ss_cold_hv 68.5/68.4, ss_hot_lv 70.5/70.6, ff_hot_lv
+  71.3/71.2, ff_cold_hv 70.0/69.6, ss_cold_bcs 68.3/68.8, ff_hot_wcs 71.4/71.0, sf_cold_lv
+  68.0/68.3, fs_cold_lv 69.8/69.9; no singular-matrix warning.
+- dump_stability (deg) and error_split (unit_gain, zero_frame_drift, zero_supply_drift,
+  counts): tt 83.4, 0.121, 0.009, 0.008; ss_cold 104.4, 0.050, 0.002, 0.107; ff_hot 72.6, 0.165,
+  0.048, 0.098; sf 87.6, 0.136, 0.004, 0.000; fs 79.7, 0.108, 0.015, 0.022.
+- mismatch at tt, six samples: sigma 0.42 count (row: 1 count over 50 samples, not rerun here).
+- wakeup, whole macro (column extracted): t_valid_us 2.5955 at ss_cold and 2.6353 at ff_hot,
+  first code 64 at both, as before the change (2.595 and 2.635 in the datasheet).

@@ -9,7 +9,7 @@ comparator as schematics; controller figures are from the controller bench on th
 | id | shown by | state now |
 |---|---|---|
 | DR1 | column bench (branch_charge row); transfer at k = 15, 16 | met on the extracted column (column bench, bias and integrator as schematics): 0.042 fC a branch at worst (sf), 0.034 to 0.038 fC at the other corners, against 0.16 fC |
-| DR2 | bias bench (bias_startup row): each line's settling into its 0.2 % band from the PD release, against the zero frame's start at 1.025 us | met: last line in its band at 0.716 us (tt), 0.716 (ss_cold), 0.686 (ff_hot), 0.685 (sf), 0.732 (fs); three attempts in doc/failures.md; at the crossing ff, 85 C, 1.32 V with wcs passives two lines miss (W1) |
+| DR2 | bias bench (bias_startup row): each line's settling into its 0.2 % band from the PD release, against the zero frame's start at 1.025 us | met: last line in its band at 0.716 us (tt), 0.716 (ss_cold), 0.686 (ff_hot), 0.685 (sf), 0.732 (fs); three attempts in doc/failures.md; the crossing ff, 85 C, 1.32 V with wcs passives is mended since (W1) |
 | DR2b | bias bench; assist_stability bench (its row, 60 deg) | met: the start-up loop's margin is 65.5 deg at ff_hot, 65.6 at ss_cold, 71.3 to 72.2 at tt, sf and fs (extracted column); wakeup bench on the new start-up: a valid k = 16 code at 2.545 us (ff_hot) and 2.496 us (ss_cold) |
 | DR3 | reset bench (reset_ron, reset_residue rows); controller bench, case dr3_timeout, for the 32-clock reset | R_on 0.71 kOhm at ss_cold and a 4-clock residue below 0.01 count; on the model, a timeout is followed by a 32-clock RST and a right code, the frame after by a 4-clock one (0 failures) |
 | DR4 | transfer; controller bench, case dr4_cmp_tripped | the latch is cleared by RST and the first two DEINT samples are ignored; transfer codes are right at k = 16; on the model, CMP forced tripped over both ignored samples leaves the codes at k = 8 and 16 right (0 failures) |
@@ -31,8 +31,8 @@ comparator as schematics; controller figures are from the controller bench on th
 | V2 | error-split bench (zero_frame_drift); supply bench | 0.048 count at ff_hot at worst (0.1 allowed); supply 1 count |
 | V3 | noise bench, every corner | a figure at every corner |
 | V4 | bias bench | comment only |
-| W1 | crossings (doc/crossings.md) | open: listed in signoff/pending (crossings) |
-| W2 | crossings (doc/crossings.md) | open: listed in signoff/pending (crossings) |
+| W1 | crossings (doc/crossings.md); bias bench at the 13 corners (signoff sim, runs in doc/failures.md) | met since this CI run, on a new start-up loop: last line in its band at 0.935 us at ff, 85 C, 1.32 V, wcs and 0.937 us at ss, 85 C, 1.08 V; at tt 0.822 us (was 0.716). The kick still follows VDDA (three attempts at one that does not in doc/failures.md) |
+| W2 | crossings (doc/crossings.md); assist_stability bench at the 13 corners (signoff sim) | met since this CI run: at least 62.5 deg (ss, -40 C, 1.08 V, bcs), 68.2 deg at ff, 85 C, 1.08 V, which a new row at ff_hot holds in CI (assist_stability_ff_lv) |
 | W3 | noise bench at ss_cold | met: 0.082 count |
 | W4 | mismatch bench, 50 samples; error-split bench | a figure in every sample and corner |
 | M1 | model_params bench (v_th_mv, every corner); model bench (model_agree) | the parameter ramp runs at 0.1 ns; model_agree met at 1 count at tt |
