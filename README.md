@@ -282,7 +282,7 @@ CI does not use.
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice decks, Tcl command benches and Icarus benches; the whole-macro decks and the model's transfer bench are typed out by scripts/gen_benches.tcl |
 | model/ | the timed real-number model of the macro |
-| extra/ | configurations outside CI: the crossings' corners (crossings.toml) and the demo (demo.toml) |
+| extra/ | configurations outside CI: the crossings' corners (crossings.toml), the demo (demo.toml) and the bias block's operating-point currents (bias_op.toml with bias_op.sp) |
 | scripts/ | generators, the column's layout script, the noise estimator, the supply sweep, crossings and linearity reports, bench times, and the plot scripts (gnuplot, KLayout) |
 | sweep/ | the supply sweep's configuration and decks, typed out by scripts/gen_benches.tcl |
 | tests/ | tcltest suites; tests/cases holds their input decks, tests/faults the planted faults |

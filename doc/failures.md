@@ -386,8 +386,9 @@ resistance rises at the low supply and falls at the high one, with 1.54 pF.
 
 ## Power-down operating point converged only by the transient method (bias bench, cold; H8)
 The bias bench's start-up began from an operating point that ngspice found only by its
-transient method at ss_cold (and, in scratch copies, at other -40 C corners), so the power-down
-state it started from was not a solved DC state. Cause: in power-down many stack nodes are held
+transient method at ss_cold, ss, -40 C, 1.32 V, ss, -40 C, 1.08 V with bcs passives and sf,
+-40 C, 1.08 V (bias bench before the change, "Transient op finished" in those runs' logs), so
+the power-down state it started from was not a solved DC state. Cause: in power-down many stack nodes are held
 by nothing but off devices, whose leakage at -40 C is femtoamps: in the bias block DUMP (with
 ID and the column's branch drains), the OTA bias sink's drain IBOS and the DUMP buffer's tail
 DT; in the integrator its OTA's tail, folding and mirror nodes (TAIL, F1, F2, T1, T2, MIRD,
