@@ -10,10 +10,10 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 |---|---|---|---|---|---|
 | ss_cold_hv | ss | 1.32 | -40 | wcs, wcs | none |
 | ss_hot_lv | ss | 1.08 | 85 | wcs, wcs | none |
-| ff_hot_lv | ff | 1.08 | 85 | bcs, bcs | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) |
-| ff_cold_hv | ff | 1.32 | -40 | bcs, bcs | Integrator OTA phase margin in its reset loop, with its real loads |
-| ss_cold_bcs | ss | 1.08 | -40 | bcs, bcs | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) |
-| ff_hot_wcs | ff | 1.32 | 85 | wcs, wcs | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) |
+| ff_hot_lv | ff | 1.08 | 85 | bcs, bcs | none |
+| ff_cold_hv | ff | 1.32 | -40 | bcs, bcs | none |
+| ss_cold_bcs | ss | 1.08 | -40 | bcs, bcs | none |
+| ff_hot_wcs | ff | 1.32 | 85 | wcs, wcs | none |
 | sf_cold_lv | sf | 1.08 | -40 | typical | none |
 | fs_cold_lv | fs | 1.08 | -40 | typical | none |
 
@@ -23,21 +23,23 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 |---|---|---|---|---|---|---|---|
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 68.46 | deg | ss_cold_hv | 68.46 | 68.46 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.48431 | kOhm | ss_cold_hv | 0.48431 | 0.48431 | met on the schematic |
-| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | -0.00082436 | count | ss_cold_hv | -0.00082436 | -0.00082436 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.053606 | fC | ss_cold_hv | 0.053606 | 0.053606 | met on the schematic |
+| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | -0.00082437 | count | ss_cold_hv | -0.00082437 | -0.00082437 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.053727 | fC | ss_cold_hv | 0.053727 | 0.053727 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ss_cold_hv | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ss_cold_hv | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ss_cold_hv | 1 | 1 | met on the schematic |
 | Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.3292 | ns | ss_cold_hv | 1.3292 | 1.3292 | met on the schematic |
-| Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0801 | mV | ss_cold_hv | 0.0801 | 0.0801 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.064627 | mV | ss_cold_hv | 0.064627 | 0.064627 | met on the schematic |
+| Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0802 | mV | ss_cold_hv | 0.0802 | 0.0802 | met on the schematic |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.064739 | mV | ss_cold_hv | 0.064739 | 0.064739 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ss_cold_hv | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.88357 | us | ss_cold_hv | 0.88357 | 0.88357 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 88.78 | deg | ss_cold_hv | 88.78 | 88.78 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 60.95 | deg | ss_cold_hv | 60.95 | 60.95 | met |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.81694 | us | ss_cold_hv | 0.81694 | 0.81694 | met on the schematic |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 88.76 | deg | ss_cold_hv | 88.76 | 88.76 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 73.3 | deg | ss_cold_hv | 73.3 | 73.3 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 69.85 | deg | ss_cold_hv vdd=1.08 vdig=1.08 | 69.85 | 69.85 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 68.46 | deg | ss_cold_hv temp=-40 | 68.46 | 68.46 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.12096 | count | ss_cold_hv | 0.12096 | 0.12096 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 9e-05 | count | ss_cold_hv | 9e-05 | 9e-05 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10749 | count | ss_cold_hv | 0.10749 | 0.10749 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10748 | count | ss_cold_hv | 0.10748 | 0.10748 | met on the schematic |
 
 ## ss_hot_lv
 
@@ -46,51 +48,55 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 70.52 | deg | ss_hot_lv | 70.52 | 70.52 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 1.1845 | kOhm | ss_hot_lv | 1.1845 | 1.1845 | met on the schematic |
 | What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.013385 | count | ss_hot_lv | 0.013385 | 0.013385 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.034785 | fC | ss_hot_lv | 0.034785 | 0.034785 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.035149 | fC | ss_hot_lv | 0.035149 | 0.035149 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ss_hot_lv | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ss_hot_lv | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ss_hot_lv | 1 | 1 | met on the schematic |
 | Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 2.6604 | ns | ss_hot_lv | 2.6604 | 2.6604 | met on the schematic |
 | Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.1339 | mV | ss_hot_lv | 0.1339 | 0.1339 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.038685 | mV | ss_hot_lv | 0.038685 | 0.038685 | met on the schematic |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.038705 | mV | ss_hot_lv | 0.038705 | 0.038705 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ss_hot_lv | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.78801 | us | ss_hot_lv | 0.78801 | 0.78801 | met on the schematic |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.93699 | us | ss_hot_lv | 0.93699 | 0.93699 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 101.3 | deg | ss_hot_lv | 101.3 | 101.3 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 68.74 | deg | ss_hot_lv | 68.74 | 68.74 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 76.06 | deg | ss_hot_lv | 76.06 | 76.06 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 76.06 | deg | ss_hot_lv vdd=1.08 vdig=1.08 | 76.06 | 76.06 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 68.19 | deg | ss_hot_lv temp=-40 | 68.19 | 68.19 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.10497 | count | ss_hot_lv | 0.10497 | 0.10497 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0166 | count | ss_hot_lv | 0.0166 | 0.0166 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.07898 | count | ss_hot_lv | 0.07898 | 0.07898 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0167 | count | ss_hot_lv | 0.0167 | 0.0167 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.07906 | count | ss_hot_lv | 0.07906 | 0.07906 | met on the schematic |
 
 ## ff_hot_lv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 71.31 | deg | ff_hot_lv | 71.31 | 71.31 | met on the schematic |
+| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 71.3 | deg | ff_hot_lv | 71.3 | 71.3 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.92664 | kOhm | ff_hot_lv | 0.92664 | 0.92664 | met on the schematic |
-| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.011742 | count | ff_hot_lv | 0.011742 | 0.011742 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.030228 | fC | ff_hot_lv | 0.030228 | 0.030228 | met on the schematic |
+| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.011754 | count | ff_hot_lv | 0.011754 | 0.011754 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.029598 | fC | ff_hot_lv | 0.029598 | 0.029598 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ff_hot_lv | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ff_hot_lv | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ff_hot_lv | 1 | 1 | met on the schematic |
-| Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.5931 | ns | ff_hot_lv | 1.5931 | 1.5931 | met on the schematic |
+| Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.5926 | ns | ff_hot_lv | 1.5926 | 1.5926 | met on the schematic |
 | Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.1777 | mV | ff_hot_lv | 0.1777 | 0.1777 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.031224 | mV | ff_hot_lv | 0.031224 | 0.031224 | met on the schematic |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.031612 | mV | ff_hot_lv | 0.031612 | 0.031612 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ff_hot_lv | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.87983 | us | ff_hot_lv | 0.87983 | 0.87983 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 78.06 | deg | ff_hot_lv | 78.06 | 78.06 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 59.26 | deg | ff_hot_lv | 59.26 | 59.26 | missed |
-| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.12633 | count | ff_hot_lv | 0.12633 | 0.12633 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0461 | count | ff_hot_lv | 0.0461 | 0.0461 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.09765 | count | ff_hot_lv | 0.09765 | 0.09765 | met on the schematic |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.66187 | us | ff_hot_lv | 0.66187 | 0.66187 | met on the schematic |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 78.03 | deg | ff_hot_lv | 78.03 | 78.03 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 68.2 | deg | ff_hot_lv | 68.2 | 68.2 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 68.2 | deg | ff_hot_lv vdd=1.08 vdig=1.08 | 68.2 | 68.2 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 69.69 | deg | ff_hot_lv temp=-40 | 69.69 | 69.69 | met on the schematic |
+| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.1263 | count | ff_hot_lv | 0.1263 | 0.1263 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.046 | count | ff_hot_lv | 0.046 | 0.046 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.09788 | count | ff_hot_lv | 0.09788 | 0.09788 | met on the schematic |
 
 ## ff_cold_hv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 |  | deg |  |  |  | not measured |
+| Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 70.02 | deg | ff_cold_hv | 70.02 | 70.02 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.39752 | kOhm | ff_cold_hv | 0.39752 | 0.39752 | met on the schematic |
 | What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.0027735 | count | ff_cold_hv | 0.0027735 | 0.0027735 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.042647 | fC | ff_cold_hv | 0.042647 | 0.042647 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.042529 | fC | ff_cold_hv | 0.042529 | 0.042529 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ff_cold_hv | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ff_cold_hv | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ff_cold_hv | 1 | 1 | met on the schematic |
@@ -98,11 +104,13 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.1477 | mV | ff_cold_hv | 0.1477 | 0.1477 | met on the schematic |
 | Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.18541 | mV | ff_cold_hv | 0.18541 | 0.18541 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ff_cold_hv | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.70957 | us | ff_cold_hv | 0.70957 | 0.70957 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 71.3 | deg | ff_cold_hv | 71.3 | 71.3 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 70.01 | deg | ff_cold_hv | 70.01 | 70.01 | met |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.79798 | us | ff_cold_hv | 0.79798 | 0.79798 | met on the schematic |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 71.28 | deg | ff_cold_hv | 71.28 | 71.28 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 63.97 | deg | ff_cold_hv | 63.97 | 63.97 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 61.6 | deg | ff_cold_hv vdd=1.08 vdig=1.08 | 61.6 | 61.6 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 70.02 | deg | ff_cold_hv temp=-40 | 70.02 | 70.02 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.20717 | count | ff_cold_hv | 0.20717 | 0.20717 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00608 | count | ff_cold_hv | 0.00608 | 0.00608 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00609 | count | ff_cold_hv | 0.00609 | 0.00609 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08831 | count | ff_cold_hv | 0.08831 | 0.08831 | met on the schematic |
 
 ## ss_cold_bcs
@@ -111,21 +119,23 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 |---|---|---|---|---|---|---|---|
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 68.26 | deg | ss_cold_bcs | 68.26 | 68.26 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.70652 | kOhm | ss_cold_bcs | 0.70652 | 0.70652 | met on the schematic |
-| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 3.107e-05 | count | ss_cold_bcs | 3.107e-05 | 3.107e-05 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.040449 | fC | ss_cold_bcs | 0.040449 | 0.040449 | met on the schematic |
+| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 3.1044e-05 | count | ss_cold_bcs | 3.1044e-05 | 3.1044e-05 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.040468 | fC | ss_cold_bcs | 0.040468 | 0.040468 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ss_cold_bcs | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ss_cold_bcs | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ss_cold_bcs | 1 | 1 | met on the schematic |
 | Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 2.6966 | ns | ss_cold_bcs | 2.6966 | 2.6966 | met on the schematic |
-| Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0628 | mV | ss_cold_bcs | 0.0628 | 0.0628 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.067147 | mV | ss_cold_bcs | 0.067147 | 0.067147 | met on the schematic |
+| Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0627 | mV | ss_cold_bcs | 0.0627 | 0.0627 | met on the schematic |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.067193 | mV | ss_cold_bcs | 0.067193 | 0.067193 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ss_cold_bcs | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.82585 | us | ss_cold_bcs | 0.82585 | 0.82585 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 101.1 | deg | ss_cold_bcs | 101.1 | 101.1 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 57.57 | deg | ss_cold_bcs | 57.57 | 57.57 | missed |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.83335 | us | ss_cold_bcs | 0.83335 | 0.83335 | met on the schematic |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 101 | deg | ss_cold_bcs | 101 | 101 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 62.51 | deg | ss_cold_bcs | 62.51 | 62.51 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 62.51 | deg | ss_cold_bcs vdd=1.08 vdig=1.08 | 62.51 | 62.51 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 68.26 | deg | ss_cold_bcs temp=-40 | 68.26 | 68.26 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.049885 | count | ss_cold_bcs | 0.049885 | 0.049885 | met on the schematic |
-| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00027 | count | ss_cold_bcs | 0.00027 | 0.00027 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08341 | count | ss_cold_bcs | 0.08341 | 0.08341 | met on the schematic |
+| Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00026 | count | ss_cold_bcs | 0.00026 | 0.00026 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08342 | count | ss_cold_bcs | 0.08342 | 0.08342 | met on the schematic |
 
 ## ff_hot_wcs
 
@@ -133,21 +143,23 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 |---|---|---|---|---|---|---|---|
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 71.41 | deg | ff_hot_wcs | 71.41 | 71.41 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.72753 | kOhm | ff_hot_wcs | 0.72753 | 0.72753 | met on the schematic |
-| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.010314 | count | ff_hot_wcs | 0.010314 | 0.010314 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.037532 | fC | ff_hot_wcs | 0.037532 | 0.037532 | met on the schematic |
+| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.010321 | count | ff_hot_wcs | 0.010321 | 0.010321 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.036633 | fC | ff_hot_wcs | 0.036633 | 0.036633 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | ff_hot_wcs | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | ff_hot_wcs | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | ff_hot_wcs | 1 | 1 | met on the schematic |
-| Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.0538 | ns | ff_hot_wcs | 1.0538 | 1.0538 | met on the schematic |
+| Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.0548 | ns | ff_hot_wcs | 1.0548 | 1.0548 | met on the schematic |
 | Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.1706 | mV | ff_hot_wcs | 0.1706 | 0.1706 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.13833 | mV | ff_hot_wcs | 0.13833 | 0.13833 | met on the schematic |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.13787 | mV | ff_hot_wcs | 0.13787 | 0.13787 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | ff_hot_wcs | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 99 | us | ff_hot_wcs | 99 | 99 | missed on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 75.39 | deg | ff_hot_wcs | 75.39 | 75.39 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 81.07 | deg | ff_hot_wcs | 81.07 | 81.07 | met |
-| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.15809 | count | ff_hot_wcs | 0.15809 | 0.15809 | met on the schematic |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.93478 | us | ff_hot_wcs | 0.93478 | 0.93478 | met on the schematic |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 75.36 | deg | ff_hot_wcs | 75.36 | 75.36 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 77.28 | deg | ff_hot_wcs | 77.28 | 77.28 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 75.89 | deg | ff_hot_wcs vdd=1.08 vdig=1.08 | 75.89 | 75.89 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 69.95 | deg | ff_hot_wcs temp=-40 | 69.95 | 69.95 | met on the schematic |
+| k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.15807 | count | ff_hot_wcs | 0.15807 | 0.15807 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0478 | count | ff_hot_wcs | 0.0478 | 0.0478 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10508 | count | ff_hot_wcs | 0.10508 | 0.10508 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10554 | count | ff_hot_wcs | 0.10554 | 0.10554 | met on the schematic |
 
 ## sf_cold_lv
 
@@ -155,21 +167,23 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 |---|---|---|---|---|---|---|---|
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 67.96 | deg | sf_cold_lv | 67.96 | 67.96 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.65323 | kOhm | sf_cold_lv | 0.65323 | 0.65323 | met on the schematic |
-| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.00083772 | count | sf_cold_lv | 0.00083772 | 0.00083772 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.040712 | fC | sf_cold_lv | 0.040712 | 0.040712 | met on the schematic |
+| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.00083779 | count | sf_cold_lv | 0.00083779 | 0.00083779 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.040742 | fC | sf_cold_lv | 0.040742 | 0.040742 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | sf_cold_lv | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | sf_cold_lv | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | sf_cold_lv | 1 | 1 | met on the schematic |
-| Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.901 | ns | sf_cold_lv | 1.901 | 1.901 | met on the schematic |
+| Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.9011 | ns | sf_cold_lv | 1.9011 | 1.9011 | met on the schematic |
 | Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0982 | mV | sf_cold_lv | 0.0982 | 0.0982 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.092539 | mV | sf_cold_lv | 0.092539 | 0.092539 | met on the schematic |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.092445 | mV | sf_cold_lv | 0.092445 | 0.092445 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | sf_cold_lv | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.73166 | us | sf_cold_lv | 0.73166 | 0.73166 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 94.78 | deg | sf_cold_lv | 94.78 | 94.78 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 66.66 | deg | sf_cold_lv | 66.66 | 66.66 | met |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.84459 | us | sf_cold_lv | 0.84459 | 0.84459 | met on the schematic |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 94.76 | deg | sf_cold_lv | 94.76 | 94.76 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 68.53 | deg | sf_cold_lv | 68.53 | 68.53 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 68.53 | deg | sf_cold_lv vdd=1.08 vdig=1.08 | 68.53 | 68.53 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 67.96 | deg | sf_cold_lv temp=-40 | 67.96 | 67.96 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.098814 | count | sf_cold_lv | 0.098814 | 0.098814 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00195 | count | sf_cold_lv | 0.00195 | 0.00195 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.03297 | count | sf_cold_lv | 0.03297 | 0.03297 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.03298 | count | sf_cold_lv | 0.03298 | 0.03298 | met on the schematic |
 
 ## fs_cold_lv
 
@@ -177,18 +191,20 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 |---|---|---|---|---|---|---|---|
 | Integrator OTA phase margin in its reset loop, with its real loads | at least 60 | 69.78 | deg | fs_cold_lv | 69.78 | 69.78 | met on the schematic |
 | Reset switch on-resistance at VCM, gate at the logic supply (DR3) | at most 5 | 0.56153 | kOhm | fs_cold_lv | 0.56153 | 0.56153 | met on the schematic |
-| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.002972 | count | fs_cold_lv | 0.002972 | 0.002972 | met on the schematic |
-| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.038225 | fC | fs_cold_lv | 0.038225 | 0.038225 | met on the schematic |
+| What a 4-clock reset leaves of a 0.3 V excursion on Cf (DR3) | at most 0.25 | 0.0029719 | count | fs_cold_lv | 0.0029719 | 0.0029719 | met on the schematic |
+| Charge a unit branch exchanges with SUM per frame beyond Iu x 320 ns (DR1) | at most 0.16 | 0.040878 | fC | fs_cold_lv | 0.040878 | 0.040878 | met on the schematic |
 | Comparator trips at 0.25 count below VCM (DR5) | at least 1 | 1 | decision | fs_cold_lv | 1 | 1 | met on the schematic |
 | Comparator holds at 0.25 count above VCM after trips and clears (DR5) | at least 1 | 1 | decision | fs_cold_lv | 1 | 1 | met on the schematic |
 | Comparator releases at 0.25 count above VCM straight after a trip, without a clear (DR5) | at least 1 | 1 | decision | fs_cold_lv | 1 | 1 | met on the schematic |
 | Comparator decision time, CLKC to CMP, at its first trip on the slow ramp (at most 0.12 count past the threshold, so no easier than 0.25 count), within the 5 ns evaluation phase (DR5) | at most 3 | 1.9906 | ns | fs_cold_lv | 1.9906 | 1.9906 | met on the schematic |
-| Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0986 | mV | fs_cold_lv | 0.0986 | 0.0986 | met on the schematic |
-| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.009444 | mV | fs_cold_lv | 0.009444 | 0.009444 | met on the schematic |
+| Largest move of VOUT, or of VOUT - VCM, within a decision's clock, on the integrator's own output (H5) | at most 0.9 | 0.0985 | mV | fs_cold_lv | 0.0985 | 0.0985 | met on the schematic |
+| Comparator threshold against VCM, from VOUT ramps of 0.12 count a clock down and up: a quarter count, because the random offsets of OTA and comparator (about 3.4 mV sigma from the kit's matching figures) already fill the 10 mV at 3 sigma that zero-code headroom allows | at most 0.9 | 0.0094228 | mV | fs_cold_lv | 0.0094228 | 0.0094228 | met on the schematic |
 | A weight pattern and its complement written through the write drivers and read back row by row through each unit branch | at most 0 | 0 | bits | fs_cold_lv | 0 | 0 | met |
-| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.67725 | us | fs_cold_lv | 0.67725 | 0.67725 | met on the schematic |
-| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 83.31 | deg | fs_cold_lv | 83.31 | 83.31 | met |
-| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 66.72 | deg | fs_cold_lv | 66.72 | 66.72 | met |
+| Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.83513 | us | fs_cold_lv | 0.83513 | 0.83513 | met on the schematic |
+| DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 83.29 | deg | fs_cold_lv | 83.29 | 83.29 | met |
+| Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 63.89 | deg | fs_cold_lv | 63.89 | 63.89 | met |
+| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 63.89 | deg | fs_cold_lv vdd=1.08 vdig=1.08 | 63.89 | 63.89 | met |
+| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 69.78 | deg | fs_cold_lv temp=-40 | 69.78 | 69.78 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.066754 | count | fs_cold_lv | 0.066754 | 0.066754 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00173 | count | fs_cold_lv | 0.00173 | 0.00173 | met on the schematic |
-| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.02477 | count | fs_cold_lv | 0.02477 | 0.02477 | met on the schematic |
+| Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.02476 | count | fs_cold_lv | 0.02476 | 0.02476 | met on the schematic |
