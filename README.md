@@ -85,8 +85,8 @@ The planted faults were each caught in the same run: the reset switch at minimum
 4 to 7 counts), the clamp of CODE at 0 left out (2 controller-bench failures), and the layout slip
 in the drawing script (netgen LVS mismatch in signoff/dewcim_column.toml).
 
-Open items are in signoff/pending: the crossings that miss (doc/crossings.md), the CI time, and
-the kit-rule script that signoff's DRC stands for. The PSRR stretch row is missed (about 10 dB):
+Open items are in signoff/pending: what the crossings (doc/crossings.md) leave open, the CI time,
+and the kit-rule script that signoff's DRC stands for. The PSRR stretch row is missed (about 10 dB):
 it is printed and gates nothing; the supply row, which it stands behind, is met.
 
 CI time, measured on this machine with `bash .ci/run` on clean clones (the log prints the wall
@@ -287,7 +287,7 @@ CI does not use.
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice decks, Tcl command benches and Icarus benches; the whole-macro decks and the model's transfer bench are typed out by scripts/gen_benches.tcl |
 | model/ | the timed real-number model of the macro |
-| extra/ | configurations outside CI: the crossings' corners (crossings.toml) and the demo (demo.toml) |
+| extra/ | configurations outside CI: the crossings' corners (crossings.toml), the demo (demo.toml) and the bias block's operating-point currents (bias_op.toml with bias_op.sp) |
 | scripts/ | generators, the column's layout script, the noise estimator, the supply sweep, crossings and linearity reports, bench times, and the plot scripts (gnuplot, KLayout) |
 | sweep/ | the supply sweep's configuration and decks, typed out by scripts/gen_benches.tcl |
 | tests/ | tcltest suites; tests/cases holds their input decks, tests/faults the planted faults |
