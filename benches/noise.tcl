@@ -113,7 +113,7 @@ set ::noise_roles {
         startup         {xsz xrz xcx xkx xcxc xat xap1 xap2 xan1 xan2 xas xadc xatc xasc xaoc
                          xaic xai xao xkp xkc}
         control         {xip1 xin1 xip2 xin2 xip3 xin3 xip4 xin4}
-        clamps          {xc1 xc2 xc3 xc3b xc4 xc5 xc6}
+        clamps          {xc1 xc2 xc3 xc3b xc4 xc5 xc6 xc7 xc8 xc9}
     }
     integrator {
         ota             {xmt xm1 xm2 xct xmn3 xmn4 xmn5 xmn6 xmp3 xmp4 xmp5 xmp6}
