@@ -280,8 +280,10 @@ design, and the last column names what shows it. The review state (doc/review.md
      - Bias bench: the power-down operating point did not converge and ngspice fell back to a
        transient, so the start-up row was measured from a state that was not the true PD state
      - moderate
-     - See doc/failures.md and the bias bench
-     - bias bench (bias_startup row)
+     - Power-down clamps on the bias block's DUMP, IBOS and DT, which nothing but off devices
+       held (femtoamps of leakage at -40 C), and both sides of every latch set in the bench;
+       the integrator's unheld nodes (TAIL, F1, F2, T1, T2, MIRD, VCPS) are left open and listed
+     - bias bench (bias_startup row): no run at the 13 corners prints "Transient op"
    * - H9
      - Transfer deck with IREF 20 % low at ss_cold: trapezoidal integration stopped on "timestep
        too small" 1 ns after a VALID and every later code was lost; the same happened at nominal
