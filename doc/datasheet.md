@@ -13,11 +13,10 @@ Sources of the figures below. "Extracted" means the weight column is its Magic e
 (capacitance only) and the bias, integrator and comparator blocks are schematics with estimated
 wire loads between blocks; "schematic" means every block is a schematic; "model" means the
 timed real-number model (model/dewcim_macro.sv) with parameters from block simulations at that
-corner; "flow" means OpenROAD on the routed controller. Each figure names its bench. All rows
-come from one CI run, `signoff run signoff/dewcim.toml` in `bash .ci/run` on a clean clone of
-commit b5c8957 on 8 cores; both configurations' verdicts were SIGNOFF PASS, and the run's
-spec/table.md and spec/values.csv hold every value. The plots and the linearity come from the
-runs named beside them.
+corner; "flow" means OpenROAD on the routed controller. Each figure names its bench. The rows'
+values come from one CI run, named in doc/results.md, which is generated from that run's
+spec/values.csv. The pin levels, the plots and the linearity come from the runs named beside
+them.
 
 ## Pins
 
@@ -93,60 +92,32 @@ PD acts at once, with or without a clock; an interrupted frame raises no VALID.
 
 ## Specification rows
 
-Each row of the specification with its limit, its value at each corner (tt 1.2 V 27 C; ss_cold
-1.08 V -40 C with wcs passives; ff_hot 1.32 V 85 C with bcs passives; sf and fs 1.2 V 27 C), its
-source and bench. All are met but the stretch row.
+Every row of the specification and every row of the project's own, with its limit, its value
+at each corner (tt 1.2 V 27 C; ss_cold 1.08 V -40 C with wcs passives; ff_hot 1.32 V 85 C with
+bcs passives; sf and fs 1.2 V 27 C), the worst and where, and its source and bench, is in
+doc/results.md. That file is written by scripts/results_table.tcl from the CI run's
+spec/values.csv and names the run; this datasheet does not retype its figures. All rows are met
+there but the stretch row (psrr: 33.6 to 34.3 dB against 40, listed in signoff/pending with its
+three attempts).
 
-| row | limit | tt | ss_cold | ff_hot | sf | fs | source (bench) |
-|---|---|---|---|---|---|---|---|
-| Transfer: worst \|code - 4k\| at k = 0, 1, 8, 15, 16 | 2 counts | 0 | 0 | 0 | 0 | 1 | extracted (transfer) |
-| Main function at typical | 2 counts | 0 | | | | | extracted (transfer) |
-| Memory: pattern and complement through conversions | 0 conversions | 0 | 0 | 0 | 0 | 0 | extracted (transfer) |
-| Mismatch: sigma of the k = 16 gain error, 50 samples | 1.0 count | 0.477 | | | | | schematic (mismatch, DC) |
-| Supply: k = 8 shift, 40 mV clock-rate ripple | 1 count | 0 | 1 | 0 | 1 | 1 | extracted (supply) |
-| Noise at 85 C, from .noise | 0.1 count | 0.078 | 0.082 | 0.075 | 0.079 | 0.078 | schematic, estimate (noise) |
-| Power-down current, fast, 85 C | 200 nA | | | 131.9 | | | extracted (powerdown) |
-| Power-down retention | 0 bits | | | 0 | | | extracted (powerdown) |
-| Wake-up: PD release to a valid k = 16 code | 3 us | 2.615 | 2.595 | 2.635 | 2.615 | 2.625 | extracted (wakeup) |
-| Analog power, back-to-back full scale, 100 MHz | 100 uW | 61.5 | | | | | extracted (power) |
-| Stretch: integrator PSRR at 1 MHz | 40 dB | 10.5 | 11.8 | 9.8 | 10.5 | 10.6 | schematic (psrr); missed, gates nothing |
-| OTA phase margin in its reset loop | 60 deg | 70.1 | 68.2 | 71.4 | 69.4 | 70.8 | schematic (stability) |
-| Model against transistors | 1 count | 1 | | | | | model and extracted (model) |
-| Controller bench: failed checks | 0 | 0 | | | | | logic (ctrl) |
-| Icarus reset test: unknown outputs | 0 | 0 | | | | | logic (ctrl_reset) |
-| Flow: routing violations | 0 | 0 | | | | | flow |
-| Flow: worst setup slack, slow and fast, 5 % derate | 0 ns | 5.159 | | | | | flow |
-| Flow: worst hold slack | 0 ns | 0.135 | | | | | flow |
+How some rows are taken:
+- Transfer, pattern, wake-up and supply come from one transfer run a corner, from power-down
+  with all-ones weights held in the cells: its first conversion, requested at the release, is
+  the wake-up figure; the last k = 8 conversion is repeated under the supply ripple (40 mV peak
+  to peak at the clock rate, 1 ns edges, on VDDA and VDD) and its change is the supply figure.
+- The power row is VDDA's power over one whole frame between VALID pulses, IREF's 2 uA included
+  (not the bench's reference diode). The logic's own power is in the controller's section below.
+- Noise is an estimate from .noise (ngspice's devices are silent in transient), at 85 C.
+- Mismatch, reset, psrr and every block bench that places the column run on its extraction,
+  as signoff supplies the drawn column to every deck that places it.
 
-The power row is VDDA's power over one whole frame between VALID pulses, IREF's 2 uA included
-(not the bench's reference diode). The logic's own power is in the controller's section below.
-
-The project's own rows (the design review's cases), all met:
-
-| row | limit | tt | ss_cold | ff_hot | sf | fs | source (bench) |
-|---|---|---|---|---|---|---|---|
-| Reset switch R_on (DR3) | 5 kOhm | 0.695 | 0.709 | 0.727 | 0.738 | 0.659 | schematic (reset) |
-| 4-clock reset residue (DR3) | 0.25 count | 0.006 | 0.0003 | 0.010 | 0.005 | 0.007 | schematic (reset) |
-| Branch charge per frame (DR1) | 0.16 fC | 0.037 | 0.038 | 0.038 | 0.042 | 0.034 | extracted (column) |
-| Comparator decision time (DR5) | 3 ns | 1.50 | 2.56 | 0.99 | 1.49 | 1.53 | extracted as source (comparator) |
-| Comparator kick on VOUT (H5) | 0.9 mV | 0.135 | 0.055 | 0.182 | 0.158 | 0.135 | extracted as source (comparator) |
-| Comparator threshold against VCM (H5) | 0.9 mV | 0.138 | 0.055 | 0.186 | 0.020 | 0.012 | extracted as source (comparator) |
-| Supply at half the clock rate | 1 count | | 1 | | | | extracted (supply_half_rate) |
-| Memory write and read, each branch | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted (memory) |
-| Bias start-up into 0.2 % bands (DR2) | 1.025 us | 0.716 | 0.716 | 0.686 | 0.685 | 0.732 | extracted (bias) |
-| DUMP buffer phase margin | 60 deg | 83.4 | 104.4 | 72.6 | 87.6 | 79.7 | extracted (dump_stability) |
-| Start-up loop phase margin (DR2) | 60 deg | 71.7 | 65.6 | 65.5 | 72.2 | 71.3 | extracted (assist_stability) |
-| Unit-sum gain error at k = 16 (H3) | 0.25 count | 0.121 | 0.050 | 0.165 | 0.136 | 0.108 | extracted (error_split) |
-| Zero conversion, frame to frame (H4) | 0.1 count | 0.009 | 0.002 | 0.048 | 0.004 | 0.016 | extracted (error_split) |
-| Zero conversion across 1.08 to 1.32 V (H4) | 0.25 count | 0.008 | 0.107 | 0.098 | 0.000 | 0.022 | extracted (error_split) |
-| Model's transfer error | 2 counts | 1 | 0 | 0 | 1 | 0 | model (model_params) |
-
-The corner crossings (ss and ff at both ends of supply and temperature, the passives' far
-corners, sf and fs cold at 1.08 V) are in doc/crossings.md. The three cases that were open at
-the CI run above are mended since, on a new start-up loop (doc/failures.md): the bias start-up at
-ff, 85 C, 1.32 V with wcs passives, the start-up loop's phase margin at ss, -40 C, 1.08 V with
-bcs passives and at ff, 85 C, 1.08 V, and the stability bench's stop at ff, -40 C, 1.32 V. The
-start-up rows in the table above are from that run, before the change.
+The supply ripple at other phases and at half the clock rate, and through the zero frame, is
+in doc/supply-sweep.md (`make supply-sweep`); the transfer deck with IREF at 1.6 and 2.4 uA is
+in doc/iref-sweep.md (`make iref-sweep`). The corner crossings (ss and ff at both ends of supply
+and temperature, the passives' far corners, sf and fs cold at 1.08 V) are in doc/crossings.md;
+two of them are held in CI by rows at ff_hot with one condition moved (assist_stability_ff_lv,
+stability_ff_cold), and the two with the passives against the transistors are run only by
+`make crossings` (listed in signoff/pending).
 
 ## The model
 
