@@ -64,9 +64,11 @@ test: all
 	exit $$status
 
 # doc/results.md, every row of the last `make test` run's two configurations (their spec/
-# values.csv and table.md under build/signoff); run it after a whole sign-off, never alone.
+# values.csv and table.md under build/signoff); run it after a whole sign-off, never alone,
+# with RUN naming that run (e.g. RUN="bash .ci/run on a clean clone of abc1234, 8 cores").
 results:
-	tclsh scripts/results_table.tcl doc/results.md signoff/dewcim.toml build/signoff/dewcim/spec \
+	@test -n "$(RUN)" || { echo "make results: RUN must name the sign-off run"; exit 1; }
+	RESULTS_RUN="$(RUN)" tclsh scripts/results_table.tcl doc/results.md signoff/dewcim.toml build/signoff/dewcim/spec \
 	  signoff/dewcim_column.toml build/signoff/dewcim_column/spec
 
 # The supply ripple at each phase and rate of sweep/supply.toml, at every corner, worst corners

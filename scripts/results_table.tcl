@@ -386,6 +386,50 @@ proc ::results::section {config_path spec_folder} {
     return $lines
 }
 
+# The model's parameters at each corner, from the model_params bench's logs in the spec folder
+# (model_params/CORNER/command.log, "name = number" lines): a table's lines, or none when the
+# run has no model_params folder. A corner's log without one of the names fails.
+proc ::results::parameters {spec_folder} {
+    set folder [file join $spec_folder model_params]
+    if {![file isdirectory $folder]} {
+        return {}
+    }
+    set names {iu_na iped_na id_na cf_pf v_inj_mv v_th_mv t_cmp_ns c_sup t_set_u_us t_set_d_us
+               noise_counts err_max}
+    set corners [lsort [glob -nocomplain -tails -types d -directory $folder *]]
+    if {$corners eq ""} {
+        error "$folder: no corner"
+    }
+    set values [dict create]
+    foreach corner $corners {
+        set log [file join $folder $corner command.log]
+        set found [dict create]
+        foreach line [split [read_text $log] \n] {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+                dict set found $name $value
+            }
+        }
+        foreach name $names {
+            if {![dict exists $found $name]} {
+                error "$log: no $name"
+            }
+            set value [dict get $found $name]
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "$log: $name \"$value\" is not a finite number"
+            }
+            dict set values $name $corner [number $value]
+        }
+    }
+    set lines {}
+    lappend lines "| Parameter | [join $corners { | }] |"
+    lappend lines "|[string repeat ---| [expr {[llength $corners] + 1}]]"
+    foreach name $names {
+        set cells [lmap corner $corners {dict get $values $name $corner}]
+        lappend lines "| $name | [join $cells { | }] |"
+    }
+    return $lines
+}
+
 proc ::results::main {argv} {
     if {[llength $argv] < 3 || [llength $argv] % 2 != 1} {
         error "usage: tclsh scripts/results_table.tcl OUT CONFIG SPEC_FOLDER \[CONFIG SPEC_FOLDER ...\]"
@@ -400,11 +444,21 @@ capacitance only, with the bias,\nintegrator and comparator as schematics), sche
 block a schematic), model (the timed\nreal-number model with parameters from block simulations\
 at the corner), logic (Icarus) or flow\n(OpenROAD). The status is signoff's own word; it says\
 \"on the schematic\" when any block of the\nbench had no layout.\n"
+    if {[info exists ::env(RESULTS_RUN)] && $::env(RESULTS_RUN) ne ""} {
+        append text "\nThe run: $::env(RESULTS_RUN).\n"
+    }
     foreach {config spec} [lrange $argv 1 end] {
         set lines [section $config $spec]
         append text "\n## [file rootname [file tail $config]]\n\n"
         append text "From $spec/values.csv and table.md, rows as in $config.\n\n"
         append text [join $lines \n] \n
+        set lines [parameters $spec]
+        if {$lines ne ""} {
+            append text "\nThe model's parameters at each corner, as the model_params bench printed\
+them (from\n$spec/model_params/CORNER/command.log; err_max is the model's transfer error on\
+the transfer\ndeck's events):\n\n"
+            append text [join $lines \n] \n
+        }
     }
     set fh [open $out w]
     puts -nonewline $fh $text
