@@ -128,27 +128,28 @@ time, the bias lines' settling after PD, a clock-rate supply ripple as an offset
 noise draw a frame. benches/model_params.tcl measures every parameter by block simulations at
 each corner (the column extracted, the other blocks schematic):
 
-| parameter | unit | tt | ss_cold | ff_hot | sf | fs | block simulation |
-|---|---|---|---|---|---|---|---|
-| iu_na | nA | 99.19 | 95.82 | 101.72 | 98.70 | 99.67 | unit current, DC, (I16 - Iped) / 16 |
-| iped_na | nA | 99.21 | 95.84 | 101.77 | 98.73 | 99.70 | pedestal current, DC |
-| id_na | nA | 795.0 | 767.2 | 815.8 | 791.3 | 798.7 | de-integration current, DC |
-| cf_pf | pF | 2.206 | 2.426 | 1.987 | 2.206 | 2.206 | Cf, AC on the integrator's cap_cmim |
-| v_inj_mv | mV | 0.86 | -0.37 | 3.09 | 0.91 | 0.91 | VOUT - VCM after a reset release |
-| v_th_mv | mV | 0.20 | -0.09 | -0.53 | 0.07 | -0.52 | comparator trip point on a 0.9 mV-a-clock ramp |
-| t_cmp_ns | ns | 1.75 | 2.55 | 1.02 | 1.52 | 1.46 | CLKC to CMP at that trip |
-| c_sup | mV/mV | 0.008 | 0.047 | -0.025 | 0.008 | 0.007 | threshold shift under a 40 mV clock-rate ripple, per mV |
-| t_set_u_us | us | 0.535 | 0.549 | 0.626 | 0.535 | 0.534 | VBN into its 0.2 % band after PD |
-| t_set_d_us | us | 0.716 | 0.707 | 0.661 | 0.685 | 0.732 | PG (Id's line) into its band |
-| noise_counts | count | 0.075 | 0.074 | 0.075 | 0.075 | 0.075 | .noise estimate at the corner's temperature |
-| model's transfer error | count | 1 | 0 | 0 | 1 | 0 | the model on the transfer deck's events |
+| parameter | unit | block simulation |
+|---|---|---|
+| iu_na | nA | unit current, DC, (I16 - Iped) / 16 |
+| iped_na | nA | pedestal current, DC |
+| id_na | nA | de-integration current, DC |
+| cf_pf | pF | Cf, AC on the integrator's cap_cmim |
+| v_inj_mv | mV | VOUT - VCM after a reset release |
+| v_th_mv | mV | comparator trip point on a 0.9 mV-a-clock ramp |
+| t_cmp_ns | ns | CLKC to CMP at that trip |
+| c_sup | mV/mV | threshold shift under a 40 mV clock-rate ripple, per mV |
+| t_set_u_us | us | VBN into its 0.2 % band after PD |
+| t_set_d_us | us | PG (Id's line) into its band |
+| noise_counts | count | .noise estimate at the corner's temperature |
 
-The ramp decides every 0.9 mV, so v_th_mv is known to about 0.45 mV and c_sup, a difference of
-two thresholds over 40 mV, to about 0.02 mV per mV: only ss_cold's (a 1.9 mV shift under the
-ripple, half a count) stands clear of that. The model cannot predict the supply row's 1-count
-shifts, which depend on where the threshold sits within a count; the supply row is judged on
-the transistors. At tt the model gives 63, 60, 32, 4, 32, 0 on the transfer events and the
-transistors 64, 60, 32, 4, 32, 0 (model row, 1 count).
+Each corner's values, as the CI run's model_params bench printed them, are in doc/results.md
+with the model's transfer error on the transfer deck's events (row model_transfer). The ramp
+decides every 0.9 mV, so v_th_mv is known to about 0.45 mV and c_sup, a difference of two
+thresholds over 40 mV, to about 0.02 mV per mV. The model therefore cannot predict the supply
+row's 1-count shifts, which depend on where the threshold sits within a count; the supply row
+is judged on the transistors. The model bench (row model_agree) runs the model and the whole
+macro on transistors on the transfer points alone at tt, k = 16, 15, 8, 1 and 0 back to back
+from the PD release on all-ones weights held in the cells.
 
 ## Linearity (model)
 
