@@ -254,13 +254,15 @@ make              # the controller's ngspice library and the column's layout, in
 make test         # own tests (tcltest), then `signoff run` on both configurations, the pending
                   # list and each run's wall time; this is what .ci/run calls
 make demo         # wake-up, the zero frame and a k = 16 and a k = 8 conversion at typical
-make model        # the model's transfer bench at its typical defaults (a second)
+make model        # the model's transfer bench at its defaults, model_params's tt figures (a second)
 make ctrl-bench   # the controller's self-checking bench around the model (Icarus)
 make ctrl-reset   # the Icarus reset test of the controller
 make flow         # the controller through the stock OpenROAD flow (about 90 s on one core)
 make linearity    # the model over every k and 200 patterns a k at every corner: doc/linearity.md
 make supply-sweep # supply ripple at each phase and rate, every corner: doc/supply-sweep.md
+make iref-sweep   # the transfer deck with IREF at 1.6 and 2.4 uA, every corner: doc/iref-sweep.md
 make crossings    # each block's shortest bench at the corner crossings: doc/crossings.md
+make results RUN="..."  # doc/results.md from the last `make test` run, RUN naming that run
 make plot         # doc/column_layout.png from the drawn column, with KLayout
 ```
 
