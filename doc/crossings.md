@@ -35,8 +35,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.81694 | us | ss_cold_hv | 0.81694 | 0.81694 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 88.76 | deg | ss_cold_hv | 88.76 | 88.76 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 73.3 | deg | ss_cold_hv | 73.3 | 73.3 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 69.85 | deg | ss_cold_hv vdd=1.08 vdig=1.08 | 69.85 | 69.85 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 68.46 | deg | ss_cold_hv temp=-40 | 68.46 | 68.46 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 69.85 | deg | ss_cold_hv vdd=1.08 vdig=1.08 | 69.85 | 69.85 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 68.46 | deg | ss_cold_hv temp=-40 | 68.46 | 68.46 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.12096 | count | ss_cold_hv | 0.12096 | 0.12096 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 9e-05 | count | ss_cold_hv | 9e-05 | 9e-05 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10748 | count | ss_cold_hv | 0.10748 | 0.10748 | met on the schematic |
@@ -59,8 +59,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.93699 | us | ss_hot_lv | 0.93699 | 0.93699 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 101.3 | deg | ss_hot_lv | 101.3 | 101.3 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 76.06 | deg | ss_hot_lv | 76.06 | 76.06 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 76.06 | deg | ss_hot_lv vdd=1.08 vdig=1.08 | 76.06 | 76.06 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 68.19 | deg | ss_hot_lv temp=-40 | 68.19 | 68.19 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 76.06 | deg | ss_hot_lv vdd=1.08 vdig=1.08 | 76.06 | 76.06 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 68.19 | deg | ss_hot_lv temp=-40 | 68.19 | 68.19 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.10497 | count | ss_hot_lv | 0.10497 | 0.10497 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0167 | count | ss_hot_lv | 0.0167 | 0.0167 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.07906 | count | ss_hot_lv | 0.07906 | 0.07906 | met on the schematic |
@@ -83,8 +83,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.66187 | us | ff_hot_lv | 0.66187 | 0.66187 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 78.03 | deg | ff_hot_lv | 78.03 | 78.03 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 68.2 | deg | ff_hot_lv | 68.2 | 68.2 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 68.2 | deg | ff_hot_lv vdd=1.08 vdig=1.08 | 68.2 | 68.2 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 69.69 | deg | ff_hot_lv temp=-40 | 69.69 | 69.69 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 68.2 | deg | ff_hot_lv vdd=1.08 vdig=1.08 | 68.2 | 68.2 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 69.69 | deg | ff_hot_lv temp=-40 | 69.69 | 69.69 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.1263 | count | ff_hot_lv | 0.1263 | 0.1263 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.046 | count | ff_hot_lv | 0.046 | 0.046 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.09788 | count | ff_hot_lv | 0.09788 | 0.09788 | met on the schematic |
@@ -107,8 +107,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.79798 | us | ff_cold_hv | 0.79798 | 0.79798 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 71.28 | deg | ff_cold_hv | 71.28 | 71.28 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 63.97 | deg | ff_cold_hv | 63.97 | 63.97 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 61.6 | deg | ff_cold_hv vdd=1.08 vdig=1.08 | 61.6 | 61.6 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 70.02 | deg | ff_cold_hv temp=-40 | 70.02 | 70.02 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 61.6 | deg | ff_cold_hv vdd=1.08 vdig=1.08 | 61.6 | 61.6 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 70.02 | deg | ff_cold_hv temp=-40 | 70.02 | 70.02 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.20717 | count | ff_cold_hv | 0.20717 | 0.20717 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00609 | count | ff_cold_hv | 0.00609 | 0.00609 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08831 | count | ff_cold_hv | 0.08831 | 0.08831 | met on the schematic |
@@ -131,8 +131,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.83335 | us | ss_cold_bcs | 0.83335 | 0.83335 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 101 | deg | ss_cold_bcs | 101 | 101 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 62.51 | deg | ss_cold_bcs | 62.51 | 62.51 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 62.51 | deg | ss_cold_bcs vdd=1.08 vdig=1.08 | 62.51 | 62.51 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 68.26 | deg | ss_cold_bcs temp=-40 | 68.26 | 68.26 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 62.51 | deg | ss_cold_bcs vdd=1.08 vdig=1.08 | 62.51 | 62.51 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 68.26 | deg | ss_cold_bcs temp=-40 | 68.26 | 68.26 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.049885 | count | ss_cold_bcs | 0.049885 | 0.049885 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00026 | count | ss_cold_bcs | 0.00026 | 0.00026 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.08342 | count | ss_cold_bcs | 0.08342 | 0.08342 | met on the schematic |
@@ -155,8 +155,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.93478 | us | ff_hot_wcs | 0.93478 | 0.93478 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 75.36 | deg | ff_hot_wcs | 75.36 | 75.36 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 77.28 | deg | ff_hot_wcs | 77.28 | 77.28 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 75.89 | deg | ff_hot_wcs vdd=1.08 vdig=1.08 | 75.89 | 75.89 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 69.95 | deg | ff_hot_wcs temp=-40 | 69.95 | 69.95 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 75.89 | deg | ff_hot_wcs vdd=1.08 vdig=1.08 | 75.89 | 75.89 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 69.95 | deg | ff_hot_wcs temp=-40 | 69.95 | 69.95 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.15807 | count | ff_hot_wcs | 0.15807 | 0.15807 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.0478 | count | ff_hot_wcs | 0.0478 | 0.0478 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.10554 | count | ff_hot_wcs | 0.10554 | 0.10554 | met on the schematic |
@@ -179,8 +179,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.84459 | us | sf_cold_lv | 0.84459 | 0.84459 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 94.76 | deg | sf_cold_lv | 94.76 | 94.76 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 68.53 | deg | sf_cold_lv | 68.53 | 68.53 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 68.53 | deg | sf_cold_lv vdd=1.08 vdig=1.08 | 68.53 | 68.53 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 67.96 | deg | sf_cold_lv temp=-40 | 67.96 | 67.96 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 68.53 | deg | sf_cold_lv vdd=1.08 vdig=1.08 | 68.53 | 68.53 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 67.96 | deg | sf_cold_lv temp=-40 | 67.96 | 67.96 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.098814 | count | sf_cold_lv | 0.098814 | 0.098814 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00195 | count | sf_cold_lv | 0.00195 | 0.00195 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.03298 | count | sf_cold_lv | 0.03298 | 0.03298 | met on the schematic |
@@ -203,8 +203,8 @@ signoff/dewcim.toml sets them (the column extracted, the other blocks schematic)
 | Bias start-up from power-down: last line into its 0.2 % band, from the PD pin's release; the zero frame starts at 1.025 us (DR2) | at most 1.025 | 0.83513 | us | fs_cold_lv | 0.83513 | 0.83513 | met on the schematic |
 | DUMP buffer phase margin in its unity-gain loop on the column's DUMP, branches on DUMP and on SUM | at least 60 | 83.29 | deg | fs_cold_lv | 83.29 | 83.29 | met |
 | Bias start-up loop phase margin, ASSIST high: the OTA holding the reference drains while it drives VBN (DR2) | at least 60 | 63.89 | deg | fs_cold_lv | 63.89 | 63.89 | met |
-| Bias start-up loop phase margin, ASSIST high, fast, 85 C, 1.08 V (DR2) | at least 60 | 63.89 | deg | fs_cold_lv vdd=1.08 vdig=1.08 | 63.89 | 63.89 | met |
-| Integrator OTA phase margin in its reset loop, fast, -40 C, 1.32 V, with the bench's integrating-loop search run there | at least 60 | 69.78 | deg | fs_cold_lv temp=-40 | 69.78 | 69.78 | met on the schematic |
+| Bias start-up loop phase margin, ASSIST high, at 1.08 V (at ff_hot the crossing ff, 85 C, 1.08 V) (DR2) | at least 60 | 63.89 | deg | fs_cold_lv vdd=1.08 vdig=1.08 | 63.89 | 63.89 | met |
+| Integrator OTA phase margin in its reset loop at -40 C (at ff_hot the crossing ff, -40 C, 1.32 V), with the bench's integrating-loop search run there | at least 60 | 69.78 | deg | fs_cold_lv temp=-40 | 69.78 | 69.78 | met on the schematic |
 | k = 16 gain error of the unit sum against Id, DC, integrator in reset (half of the 0.5-count systematic budget) (H3) | at most 0.25 | 0.066754 | count | fs_cold_lv | 0.066754 | 0.066754 | met on the schematic |
 | Change of the zero conversion from the frame after WAKE to a frame after a 4-clock reset (H4) | at most 0.1 | 0.00173 | count | fs_cold_lv | 0.00173 | 0.00173 | met on the schematic |
 | Change of the zero conversion across the supply range, 1.08 to 1.32 V, as if the supply moved after wake-up (H4) | at most 0.25 | 0.02476 | count | fs_cold_lv | 0.02476 | 0.02476 | met on the schematic |
