@@ -438,5 +438,7 @@ and power benches.
   counts): tt 83.4, 0.121, 0.009, 0.008; ss_cold 104.4, 0.050, 0.002, 0.107; ff_hot 72.6, 0.165,
   0.048, 0.098; sf 87.6, 0.136, 0.004, 0.000; fs 79.7, 0.108, 0.015, 0.022.
 - mismatch at tt, six samples: sigma 0.42 count (row: 1 count over 50 samples, not rerun here).
+- noise at tt (its row's 85 C), the shared bisection with its 1 GOhm: 0.0785 count, VOUT at
+  0.545 V.
 - wakeup, whole macro (column extracted): t_valid_us 2.5955 at ss_cold and 2.6353 at ff_hot,
   first code 64 at both, as before the change (2.595 and 2.635 in the datasheet).
