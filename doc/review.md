@@ -20,7 +20,7 @@ comparator as schematics; controller figures are from the controller bench on th
 | DR9 | noise bench with each source's share; estimator tests | met: 0.082 count at 85 C (ss_cold's process and supply), 0.075 to 0.079 at the other corners |
 | DR10 | the test log's bench wall times and minutes per simulated microsecond | see H1 |
 | R1 | controller bench, case r1_conv_low | on the model, RST stays high through 1 ms in IDLE with CONV low and the next codes are right (0 failures); the model has no leakage on SUM, so the check is on RST itself |
-| R2 | supply bench | the ripple starts after the zero frame and a clean conversion; shift 1 count at ss_cold, sf and fs, 0 at tt and ff_hot |
+| R2 | transfer deck (its last k = 8 conversion repeated under the ripple) | the ripple starts after the zero frame and a clean conversion; the supply row's values in doc/results.md |
 | R3 | transfer (weights written while READY is high); controller bench, cases r3_ready and r3_back_to_back | READY, CONV, VALID and A timing stated in the README and built in the RTL; on the model, new weights are used by the next conversion, READY is low through five back-to-back frames with one VALID each (0 failures) |
 | H3 | error-split bench (unit_gain row), mismatch bench, transfer at ff_hot | DC gain error -0.165 count at ff_hot, -0.12 at tt, -0.05 at ss_cold (was -1.79 at ff_hot) |
 | H4 | reset bench, error-split bench (zero_frame_drift, zero_supply_drift rows) | injection 0.08 to 0.10 count (was 3.3 to 4.4); the zero conversion moves 0.107 count across the supply range at ss_cold and 0.098 at ff_hot (0.25 allowed), 0.048 count or less from frame to frame |
@@ -28,7 +28,7 @@ comparator as schematics; controller figures are from the controller bench on th
 | H2 | supply row at every corner; supply sweep (doc/supply-sweep.md) and its worst case, the supply_half_rate row | met: 1 count at worst at every corner, phase and rate of the sweep; 1 count in CI at half the clock rate at ss_cold |
 | H5 | comparator bench (comparator_kick, comparator_threshold rows) | met: kick 0.18 mV at worst (ff_hot), threshold 0.19 mV at worst, against 0.9 mV |
 | V1 | comparator bench, every corner | every comparator row has its figure at every corner |
-| V2 | error-split bench (zero_frame_drift); supply bench | 0.048 count at ff_hot at worst (0.1 allowed); supply 1 count |
+| V2 | error-split bench (zero_frame_drift); the transfer deck's supply figure | 0.048 count at ff_hot at worst (0.1 allowed); supply 1 count |
 | V3 | noise bench, every corner | a figure at every corner |
 | V4 | bias bench | comment only |
 | W1 | crossings (doc/crossings.md); bias bench at the 13 corners (signoff sim, runs in doc/failures.md) | met since this CI run, on a new start-up loop: last line in its band at 0.935 us at ff, 85 C, 1.32 V, wcs and 0.937 us at ss, 85 C, 1.08 V; at tt 0.822 us (was 0.716). The kick still follows VDDA (three attempts at one that does not in doc/failures.md) |
