@@ -169,39 +169,39 @@ module model_points_tb;
 
   integer c, c_clean, err, err_max, pattern_errors, shift;
   initial begin
-    #5695.000;
+    #5775.000;
     err_max = 0;
     pattern_errors = 0;
     c_clean = -1;
-    c = slot_code(20.000, 5685.000, 1);
+    c = slot_code(20.000, 5765.000, 1);
     if (c < 0) begin $display("error: conversion 0 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_0 = %0d", c);
     // a missing conversion is a miss by the whole range
     err = (c < 0) ? 127 : (c > 64) ? c - 64 : 64 - c;
     if (err > err_max) err_max = err;
     c_clean = c;
-    c = slot_code(20.000, 5685.000, 2);
+    c = slot_code(20.000, 5765.000, 2);
     if (c < 0) begin $display("error: conversion 1 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_1 = %0d", c);
     // a missing conversion is a miss by the whole range
     err = (c < 0) ? 127 : (c > 60) ? c - 60 : 60 - c;
     if (err > err_max) err_max = err;
     c_clean = c;
-    c = slot_code(20.000, 5685.000, 3);
+    c = slot_code(20.000, 5765.000, 3);
     if (c < 0) begin $display("error: conversion 2 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_2 = %0d", c);
     // a missing conversion is a miss by the whole range
     err = (c < 0) ? 127 : (c > 32) ? c - 32 : 32 - c;
     if (err > err_max) err_max = err;
     c_clean = c;
-    c = slot_code(20.000, 5685.000, 4);
+    c = slot_code(20.000, 5765.000, 4);
     if (c < 0) begin $display("error: conversion 3 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_3 = %0d", c);
     // a missing conversion is a miss by the whole range
     err = (c < 0) ? 127 : (c > 4) ? c - 4 : 4 - c;
     if (err > err_max) err_max = err;
     c_clean = c;
-    c = slot_code(20.000, 5685.000, 5);
+    c = slot_code(20.000, 5765.000, 5);
     if (c < 0) begin $display("error: conversion 4 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_4 = %0d", c);
     // a missing conversion is a miss by the whole range

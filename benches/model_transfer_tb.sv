@@ -27,7 +27,7 @@ module model_transfer_tb;
   initial begin
     dut.w = 16'hFFFF;
     dut.ripple_mv = 40.0;
-    dut.ripple_start_ns = 6865.000;
+    dut.ripple_start_ns = 7145.000;
     rst_n = 1'b0;
     pd = 1'b1;
     conv = 1'b1;
@@ -88,7 +88,7 @@ module model_transfer_tb;
     a[15] = 1'b0;
     #590.000;
     conv = 1'b0;
-    #1040.000;
+    #1120.000;
     we = 1'b1;
     #2.000;
     d = 1'b0;
@@ -224,9 +224,9 @@ module model_transfer_tb;
     a[13] = 1'b0;
     a[14] = 1'b0;
     a[15] = 1'b0;
-    #560.000;
+    #590.000;
     conv = 1'b0;
-    #410.000;
+    #480.000;
     we = 1'b1;
     #2.000;
     d = 1'b1;
@@ -362,9 +362,9 @@ module model_transfer_tb;
     a[13] = 1'b1;
     a[14] = 1'b1;
     a[15] = 1'b1;
-    #240.000;
+    #270.000;
     conv = 1'b0;
-    #730.000;
+    #800.000;
     a[0] = 1'b1;
     a[1] = 1'b1;
     a[2] = 1'b1;
@@ -399,8 +399,8 @@ module model_transfer_tb;
 
   // READY at each write
   integer errors = 0;
-  initial begin #3885.000; if (ready !== 1'b1) begin $display("error: weights written at 3885.0 ns while READY is low"); errors = errors + 1; end end
-  initial begin #5385.000; if (ready !== 1'b1) begin $display("error: weights written at 5385.0 ns while READY is low"); errors = errors + 1; end end
+  initial begin #3965.000; if (ready !== 1'b1) begin $display("error: weights written at 3965.0 ns while READY is low"); errors = errors + 1; end end
+  initial begin #5565.000; if (ready !== 1'b1) begin $display("error: weights written at 5565.0 ns while READY is low"); errors = errors + 1; end end
 
   // the code of a slot: the rise-th VALID at or after t0, which must come before t1
   function automatic integer slot_code(input real t0, input real t1, input integer rise);
@@ -419,25 +419,25 @@ module model_transfer_tb;
 
   integer c, c_clean, err, err_max, pattern_errors, shift;
   initial begin
-    #7815.000;
+    #8155.000;
     err_max = 0;
     pattern_errors = 0;
     c_clean = -1;
-    c = slot_code(20.000, 3885.000, 1);
+    c = slot_code(20.000, 3965.000, 1);
     if (c < 0) begin $display("error: conversion 0 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_0 = %0d", c);
     // a missing conversion is a miss by the whole range
     err = (c < 0) ? 127 : (c > 64) ? c - 64 : 64 - c;
     if (err > err_max) err_max = err;
     c_clean = c;
-    c = slot_code(20.000, 3885.000, 2);
+    c = slot_code(20.000, 3965.000, 2);
     if (c < 0) begin $display("error: conversion 1 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_1 = %0d", c);
     // a missing conversion is a miss by the whole range
     err = (c < 0) ? 127 : (c > 60) ? c - 60 : 60 - c;
     if (err > err_max) err_max = err;
     c_clean = c;
-    c = slot_code(4015.000, 5385.000, 1);
+    c = slot_code(4095.000, 5565.000, 1);
     if (c < 0) begin $display("error: conversion 2 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_2 = %0d", c);
     // a missing conversion is a miss by the whole range
@@ -445,7 +445,7 @@ module model_transfer_tb;
     if (err > err_max) err_max = err;
     c_clean = c;
     if (err > 2) pattern_errors = pattern_errors + 1;
-    c = slot_code(4015.000, 5385.000, 2);
+    c = slot_code(4095.000, 5565.000, 2);
     if (c < 0) begin $display("error: conversion 3 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_3 = %0d", c);
     // a missing conversion is a miss by the whole range
@@ -453,7 +453,7 @@ module model_transfer_tb;
     if (err > err_max) err_max = err;
     c_clean = c;
     if (err > 2) pattern_errors = pattern_errors + 1;
-    c = slot_code(5515.000, 6845.000, 1);
+    c = slot_code(5695.000, 7125.000, 1);
     if (c < 0) begin $display("error: conversion 4 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_4 = %0d", c);
     // a missing conversion is a miss by the whole range
@@ -461,7 +461,7 @@ module model_transfer_tb;
     if (err > err_max) err_max = err;
     c_clean = c;
     if (err > 2) pattern_errors = pattern_errors + 1;
-    c = slot_code(5515.000, 6845.000, 2);
+    c = slot_code(5695.000, 7125.000, 2);
     if (c < 0) begin $display("error: conversion 5 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_5 = %0d", c);
     // a missing conversion is a miss by the whole range
@@ -469,7 +469,7 @@ module model_transfer_tb;
     if (err > err_max) err_max = err;
     c_clean = c;
     if (err > 2) pattern_errors = pattern_errors + 1;
-    c = slot_code(6905.000, 7805.000, 1);
+    c = slot_code(7185.000, 8145.000, 1);
     if (c < 0) begin $display("error: conversion 6 gave no VALID within its slot"); errors = errors + 1; end
     $display("code_6 = %0d", c);
     shift = (c < 0 || c_clean < 0) ? 127 : (c > c_clean) ? c - c_clean : c_clean - c;

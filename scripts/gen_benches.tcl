@@ -86,16 +86,18 @@ proc convert {edge_index word clocks} {
 # Two conversions back to back: CONV high across the edge that starts the first and held until
 # the second has begun, the second's activations set 4 clocks into the first one's DEINT (the
 # pedestal alone keeps DEINT longer). Each frame's end is expected after RST, INT and a raw count
-# of 4 k + 8 clocks. Returns {start end} of the pair's slot.
+# of 4 k + 11 clocks (the zero code at typical); the slot ends 16 clocks after the second's, as
+# the zero code grows by a few counts where IREF is low (doc/iref-sweep.md). Returns {start end}
+# of the pair's slot.
 proc convert_pair {edge_index word1 k1 word2 k2} {
     set t [edge $edge_index]
     set_word [expr {$t - 20.0}] $word1
     set_at conv [expr {$t - 3.0}] 1
-    set end1 [expr {$t + (36 + 4 * $k1 + 8) * $::tclk}]
+    set end1 [expr {$t + (36 + 4 * $k1 + 11) * $::tclk}]
     set_word [expr {$t + 40 * $::tclk}] $word2
     set_at conv [expr {$end1 + 20 * $::tclk}] 0
-    set end2 [expr {$end1 + (37 + 4 * $k2 + 8) * $::tclk}]
-    return [list $t [expr {$end2 + 12 * $::tclk}]]
+    set end2 [expr {$end1 + (37 + 4 * $k2 + 11) * $::tclk}]
+    return [list $t [expr {$end2 + 16 * $::tclk}]]
 }
 
 # Control lines that fail the run unless READY is high when weights are written at time t.
@@ -253,8 +255,8 @@ ${keep}save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cod
 # latency), so the first conversion's INT starts on the 155th. Each frame's activations are set
 # halfway through the DEINT before it and CONV falls halfway through the last frame's INT, so a
 # few clocks of error in these estimates leave them stable where they are read. Returns
-# {t_end frames}, frames a list of {int_edge k}, t_end 12 clocks after the last frame's
-# expected end.
+# {t_end frames}, frames a list of {int_edge k}, t_end 20 clocks after the last frame's
+# expected end, as every frame from the zero frame on is longer where IREF is low.
 proc from_release {words w_cells} {
     set n [expr {[edge_after $::t_release] + 154}]
     set_word 0 [lindex $words 0]
@@ -270,7 +272,7 @@ proc from_release {words w_cells} {
         lappend frames [list $n $k]
     }
     set_at conv [edge [expr {$n + 16}]] 0
-    return [list [edge [expr {$n + 48 + 4 * $k + 12}]] $frames]
+    return [list [edge [expr {$n + 48 + 4 * $k + 20}]] $frames]
 }
 
 # TRANSFER
@@ -307,7 +309,7 @@ proc transfer_events {} {
     # the ripple from 4 clocks ahead of the edge that samples the repeat's CONV
     set ::transfer_ripple [expr {$t + 20.0}]
     set e [edge_after [expr {$t + 60.0}]]
-    set t_end [convert $e $a2 90]
+    set t_end [convert $e $a2 96]
     lappend slots [list [edge $e] $t_end $k2 1 1 ripple]
     # the repeat's activations are the last clean conversion's
     set ::transfer_slots $slots

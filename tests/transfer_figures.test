@@ -144,11 +144,11 @@ test missing-valid {a conversion without VALID fails the run} -body {
 } -result {1 0}
 
 test ready-low {weights written while READY is low fail the run} -body {
-    lindex [run ready_low {64 60 32 4 0 32 32} "" 3885] 0
+    lindex [run ready_low {64 60 32 4 0 32 32} "" 3965] 0
 } -result 1
 
 test valid-late {a VALID after its slot's end fails the run} -body {
-    lindex [run late {64 60 32 4 0 32 32} {2555 3900 4700 5200 6000 6600 7500}] 0
+    lindex [run late {64 60 32 4 0 32 32} {2555 3980 4700 5200 6000 6600 7500}] 0
 } -result 1
 
 test garbled-code-pin {a code bit the deck cannot read fails the run} -body {

@@ -621,3 +621,12 @@ and power benches.
   0.545 V.
 - wakeup, whole macro (column extracted): t_valid_us 2.5955 at ss_cold and 2.6353 at ff_hot,
   first code 64 at both, as before the change (2.595 and 2.635 in the datasheet).
+
+## Weights written while READY was low with IREF 20 % low (transfer deck, ff_hot, 1.6 uA)
+The IREF sweep's run at 1.6 uA and ff_hot stopped at the pattern's second write: "weights
+written at 5385.0 ns while READY is low". The pair slots assumed a raw count of 4 k + 8 clocks
+against 4 k + 11 measured at tt (the zero code), and ended 12 clocks after that estimate; the
+zero code grows as IREF falls (the term that goes as 1/IREF, above), so two frames ran past the
+slot and the write came before READY. The bench, not the macro, was wrong: the pairs now assume
+4 k + 11 and end 16 clocks later, and the frames from the release end 20 clocks after their
+estimate. The transfer deck is 8.155 us instead of 7.815 us.
