@@ -1,10 +1,12 @@
 # Review table
 
 The review record (doc/design_review.rst) lists each case found against the plan and the later
-changes. This table gives the test or run that shows each one and where it stands now. Unless a
-row says otherwise, figures are from the whole CI run of the corners' closing (`bash .ci/run` on a
-clean clone, 8 cores; its spec/table.md), with the column extracted and the bias, integrator and
-comparator as schematics; controller figures are from the controller bench on the model.
+changes. This table gives the test or run that shows each one and where it stands now. The
+cases up to M5 keep the figures of the run that closed them, the whole CI run of the corners'
+closing (`bash .ci/run` on a clean clone of b5c8957, 8 cores), unless a row says otherwise; the
+rows' values in the latest CI run are in doc/results.md, which names that run. Figures are with
+the column extracted and the bias, integrator and comparator as schematics; controller figures
+are from the controller bench on the model.
 
 | id | shown by | state now |
 |---|---|---|
@@ -24,7 +26,7 @@ comparator as schematics; controller figures are from the controller bench on th
 | R3 | transfer (weights written while READY is high); controller bench, cases r3_ready and r3_back_to_back | READY, CONV, VALID and A timing stated in the README and built in the RTL; on the model, new weights are used by the next conversion, READY is low through five back-to-back frames with one VALID each (0 failures) |
 | H3 | error-split bench (unit_gain row), mismatch bench, transfer at ff_hot | DC gain error -0.165 count at ff_hot, -0.12 at tt, -0.05 at ss_cold (was -1.79 at ff_hot) |
 | H4 | reset bench, error-split bench (zero_frame_drift, zero_supply_drift rows) | injection 0.08 to 0.10 count (was 3.3 to 4.4); the zero conversion moves 0.107 count across the supply range at ss_cold and 0.098 at ff_hot (0.25 allowed), 0.048 count or less from frame to frame |
-| H1 | the CI log: each run's wall time and minutes per simulated microsecond, the sum in core-minutes | open, listed as ci_time: 49 minutes on 8 cores and 145 on 2 (309 core-minutes), against 30 and 100; ss_cold runs halved by pivtol (M2) |
+| H1 | the CI log: each run's wall time and minutes per simulated microsecond, the sum in core-minutes | see H6 |
 | H2 | supply row at every corner; supply sweep (doc/supply-sweep.md) and its worst case, the supply_half_rate row | met: 1 count at worst at every corner, phase and rate of the sweep; 1 count in CI at half the clock rate at ss_cold |
 | H5 | comparator bench (comparator_kick, comparator_threshold rows) | met: kick 0.18 mV at worst (ff_hot), threshold 0.19 mV at worst, against 0.9 mV |
 | V1 | comparator bench, every corner | every comparator row has its figure at every corner |
@@ -40,3 +42,8 @@ comparator as schematics; controller figures are from the controller bench on th
 | M3 | flow bench (power_uw 368 uW), power bench (61.5 uW) | open in the design: the datasheet states both; clock gating in IDLE is not built |
 | M4 | model bench | met: the transistor run loads its controller; agree_counts 1 |
 | M5 | model_params bench (c_sup) | as designed: c_sup -0.025 to 0.047 mV/mV (a threshold shift of up to 1.9 mV under the ripple, at ss_cold), each known to about 0.02 mV/mV |
+| H6 | the CI log's core-minutes; the README's 8-core and 2-core times | @H6@ |
+| H7 | transfer deck (wakeup and supply rows at every corner); psrr bench; tests/transfer_figures.test and tests/psrr_figures.test | met: both rows read the transfer run (values in doc/results.md); psrr_db on VOUT - VCM and psrr_vout_db beside it, 33.6 to 34.3 dB and 9.8 to 11.8 dB (the stretch row missed, listed as psrr_stretch) |
+| H8 | bias bench at the 13 corners | met: no run prints "Transient op" (runs in doc/failures.md); the integrator's unheld power-down nodes are listed as pd_integrator_clamps |
+| H9 | make iref-sweep (doc/iref-sweep.md); the solver comparison in doc/failures.md | @H9@ |
+| A1 | make supply-sweep, case supply_zero_frame (doc/supply-sweep.md) | met: 0 counts at ss_cold, tt, fs and ff_hot, 1 at sf, on the gear decks with the 1 kOhm clock (commit b12c6ce) |
