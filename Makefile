@@ -63,13 +63,14 @@ test: all
 	echo "own tests: $$(tail -1 build/own-tests.log)"; printf "$$verdicts\n" | sed '/^$$/d'; \
 	exit $$status
 
-# doc/results.md, every row of the last `make test` run's two configurations (their spec/
+# doc/results.md, every row of the last `make test` run's three configurations (their spec/
 # values.csv and table.md under build/signoff); run it after a whole sign-off, never alone,
 # with RUN naming that run (e.g. RUN="bash .ci/run on a clean clone of abc1234, 8 cores").
 results:
 	@test -n "$(RUN)" || { echo "make results: RUN must name the sign-off run"; exit 1; }
 	RESULTS_RUN="$(RUN)" tclsh scripts/results_table.tcl doc/results.md signoff/dewcim.toml build/signoff/dewcim/spec \
-	  signoff/dewcim_column.toml build/signoff/dewcim_column/spec
+	  signoff/dewcim_column.toml build/signoff/dewcim_column/spec \
+	  signoff/dewcim_crossings.toml build/signoff/dewcim_crossings/spec
 
 # The supply ripple at each phase and rate of sweep/supply.toml, at every corner, worst corners
 # first; one worker a core of the CPU affinity (or WORKERS=N). Writes doc/supply-sweep.md.
