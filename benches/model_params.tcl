@@ -17,7 +17,7 @@
 #                 (2 units net, 0.9 mV a clock) with the comparator deciding at every edge:
 #                 v_th_mv is the midpoint of VOUT - VCM at the last decision above and the first
 #                 trip, t_cmp_ns the time from that CLKC edge to CMP.
-#   ripple.sp     ramp.sp with the supply bench's ripple (40 mV peak to peak at the clock rate,
+#   ripple.sp     ramp.sp with the supply row's ripple (40 mV peak to peak at the clock rate,
 #                 1 ns edges, rising with the clock, on VDDA and VDD) from the ramp's start:
 #                 c_sup = (v_th(ripple) - v_th) / 40 mV.
 #   bias.sp       the bias start-up bench (benches/bias.sp) as it is: t_set_u_us is VBN's
@@ -35,7 +35,7 @@ set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir command_bench.tcl]
 set ::bench_name model_params.tcl
 
-# the supplies of ramp.sp and ripple.sp: the supply bench's, with the ripple's amplitude rip
+# the supplies of ramp.sp and ripple.sp: the transfer deck's, with the ripple's amplitude rip
 # (volts peak to peak, 0 for none) from t0 (ns), rising with the clock
 proc ramp_supplies {rip t0} {
     set half [expr {$rip / 2.0}]

@@ -251,8 +251,8 @@ ${keep}save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cod
 # Conversions back to back from the PD release, CONV held high and the weights held in the cells
 # (w_cells). The zero frame's INT starts on the 107th rising edge after the release (synchroniser,
 # WAKE, RST), and a frame lasts 48 + 4 k clocks (RST, INT, END and a raw count of 4 k + 11 at
-# typical, the zero code's 11 clocks being the pedestal's 4 and the comparator's offset and
-# latency), so the first conversion's INT starts on the 155th. Each frame's activations are set
+# typical, the zero code's 11 clocks being the pedestal's 4, the integrator's lag while it sinks
+# Id and the comparator's latency), so the first conversion's INT starts on the 155th. Each frame's activations are set
 # halfway through the DEINT before it and CONV falls halfway through the last frame's INT, so a
 # few clocks of error in these estimates leave them stable where they are read. Returns
 # {t_end frames}, frames a list of {int_edge k}, t_end 20 clocks after the last frame's
@@ -279,7 +279,7 @@ proc from_release {words w_cells} {
 # From the power-down state with all-ones weights held in the cells, k = 16 requested at the
 # release (its VALID's time is the wake-up figure) and k = 15 after it; then a non-uniform pattern
 # and its complement, written once READY is up, each read by a pair of conversions back to back.
-# After the last clean conversion the supply bench's ripple starts (40 mV peak to peak at the
+# After the last clean conversion the supply row's ripple starts (40 mV peak to peak at the
 # clock rate, 1 ns edges, rising with the clock, on VDDA and VDD) and the last k = 8 conversion
 # is repeated under it: the supply figure is its shift. Slots: {t0 t1 k in_pattern rise role}, role
 # transfer, or ripple for the repeat, which is left out of err_max and pattern_errors.
@@ -306,12 +306,12 @@ proc transfer_events {} {
         lappend slots [list $t0 $t_end $k1 1 1 transfer] [list $t0 $t_end $k2 1 2 transfer]
         set t $t_end
     }
-    # the ripple from 4 clocks ahead of the edge that samples the repeat's CONV
+    # the ripple from 4 clocks ahead of the edge that samples the repeat's CONV; the repeat takes
+    # the last clean conversion's activations
     set ::transfer_ripple [expr {$t + 20.0}]
     set e [edge_after [expr {$t + 60.0}]]
     set t_end [convert $e $a2 96]
     lappend slots [list [edge $e] $t_end $k2 1 1 ripple]
-    # the repeat's activations are the last clean conversion's
     set ::transfer_slots $slots
     set ::transfer_writes $writes
     set ::transfer_stop [expr {$t_end + 10}]

@@ -35,68 +35,45 @@ ASSIST─► │ DUMP buffer  │───IBO───────────�
 
 ## Results
 
-Every figure below is from one CI run, `bash .ci/run` on a clean clone of commit b5c8957 on 8
-cores (`signoff run` of both configurations; its spec/table.md and spec/values.csv hold each
-corner's value), and the verdict of both configurations was SIGNOFF PASS. Sources: "extracted"
-is the whole macro, or the column bench, with the weight column's Magic extraction (capacitance
-only) and the bias, integrator and comparator blocks as schematics with estimated wire loads
-between blocks (signoff prints these as "met on the schematic", since three of the four blocks
-are schematics); "schematic" is block benches without the column's layout; "model" is the
-timed real-number model with that corner's parameters from block simulations; "logic" is the
-controller's RTL in Icarus; "flow" is OpenROAD on the routed controller. doc/datasheet.md gives
-every corner's value.
+The results table, doc/results.md, holds every row of both configurations with its limit, its
+value at each corner, the worst and where, and its source. It is written by
+scripts/results_table.tcl (`make results`) from the spec/values.csv and spec/table.md of the CI
+run named at its top, and this README and the datasheet quote it rather than retype its
+figures. Sources: "extracted" is the whole macro, or a block bench that places the column, with
+the weight column's Magic extraction (capacitance only) and the bias, integrator and comparator
+blocks as schematics with estimated wire loads between blocks (signoff prints these as "met on
+the schematic", since three of the four blocks are schematics); "schematic" is a bench whose
+blocks are all schematics; "model" is the timed real-number model with that corner's
+parameters from block simulations; "logic" is the controller's RTL in Icarus; "flow" is
+OpenROAD on the routed controller.
 
-| row (the specification's) | limit | worst figure, where | all corners | source |
-|---|---|---|---|---|
-| Transfer, code = 4k at k = 0, 1, 8, 15, 16 | 2 counts | 1 (fs) | 0 at tt, ss_cold, ff_hot, sf | extracted |
-| Main function at typical | 2 counts | 0 (tt; codes 64, 60, 32, 4, 32, 0) | | extracted |
-| Memory pattern and its complement | 0 conversions | 0 | all five | extracted |
-| Mismatch, k = 16 gain-error sigma | 1.0 count | 0.477 (50 samples, tt) | | schematic |
-| Supply, k = 8 shift, 40 mV clock-rate ripple | 1 count | 1 (ss_cold, sf, fs) | 0 at tt, ff_hot | extracted |
-| Noise at 85 C, from .noise | 0.1 count | 0.082 (ss_cold's process) | 0.075 to 0.079 | schematic (estimate) |
-| Power-down current, ff_hot | 200 nA | 131.9 nA | | extracted |
-| Power-down retention | 0 bits | 0 | | extracted |
-| Wake-up to a valid k = 16 code | 3 us | 2.635 (ff_hot) | 2.596 to 2.625 | extracted |
-| Analog power, back-to-back full scale, tt | 100 uW | 61.5 uW | | extracted |
-| Integrator PSRR at 1 MHz (stretch) | 40 dB | 9.8 dB (ff_hot), missed | 10.5 to 11.8 | schematic |
-| OTA phase margin, reset loop | 60 deg | 68.2 (ss_cold) | 69.4 to 71.4 | schematic |
-| Model against transistors, tt | 1 count | 1 (model 63 at k = 16, transistors 64; the rest equal) | | model and extracted |
-| Controller bench around the model | 0 failures | 0 (12 cases) | | logic |
-| Icarus reset test | 0 unknown outputs | 0 (32 cases) | | logic |
-| Stock flow: violations, setup and hold slack | 0; 0 ns; 0 ns | 0; 5.159 ns (slow); 0.135 ns (fast) | | flow |
+One whole-macro run a corner, the transfer deck, gives four rows. It starts in power-down with
+all-ones weights held in the cells and CONV high, so its first conversion, requested at the
+release, is the wake-up figure (t_valid_us: the first VALID's time from PD's release, or 99 if
+that code is more than 2 counts from 64). It goes on back to back to k = 15, writes a pattern
+(0x5A3C) and reads it at k = 8 and 1, writes the complement and reads it at k = 0 and 8, then
+starts the supply ripple (40 mV peak to peak at the clock rate, 1 ns edges, rising with the
+clock, on VDDA and VDD) and repeats the last k = 8 conversion: supply_shift is that code's
+change. The transfer and pattern rows take the six clean conversions.
 
-The project's own rows, from the design review (doc/design_review.rst, doc/review.md), all met:
+In the CI run that made doc/results.md (`bash .ci/run` on a clean clone of ed91b85, 8 cores,
+empty HOME) all three configurations ended SIGNOFF PASS: every row of the specification and of
+the project met at every corner it names, but the psrr stretch row (33.6 to 34.3 dB against
+40), which gates nothing; the column's own configuration passed DRC, netgen LVS and its memory
+row; the two crossings with the passives against the transistors passed their rows
+(signoff/dewcim_crossings.toml); and the four planted faults were caught: the reset switch at
+minimum length (zero_supply_drift 0.34 to 0.79 count), the de-integration leg copy at
+L = 10 um (unit_gain 4.4 to 6.3 counts), the clamp of CODE at 0 left out (2 controller-bench
+failures) and the layout slip in the drawing script (netgen LVS mismatch). 279 own tests
+passed.
 
-| row | limit | worst figure, where | source |
-|---|---|---|---|
-| reset_ron, reset_residue (DR3) | 5 kOhm; 0.25 count | 0.738 kOhm (sf); 0.0105 count (ff_hot) | schematic |
-| branch_charge (DR1) | 0.16 fC | 0.042 fC (sf) | extracted |
-| comparator_trip, _hold, _release, _time (DR5) | decides; 3 ns | decides both ways at every corner; 2.56 ns (ss_cold) | extracted column as the source impedance |
-| comparator_kick, comparator_threshold (H5) | 0.9 mV | 0.182 mV (ff_hot); 0.186 mV | same |
-| supply_half_rate (H2, worst of the supply sweep) | 1 count | 1 (ss_cold) | extracted |
-| memory (write and read through each branch) | 0 bits | 0 | extracted |
-| bias_startup (DR2) | 1.025 us | 0.732 us (fs) | extracted |
-| dump_stability, assist_stability | 60 deg | 72.6 deg (ff_hot); 65.5 deg (ff_hot) | extracted |
-| unit_gain, zero_frame_drift, zero_supply_drift (H3, H4) | 0.25; 0.1; 0.25 count | 0.165 (ff_hot); 0.048 (ff_hot); 0.107 (ss_cold) | extracted |
-| model_transfer (model on the transfer events) | 2 counts | 1 (tt, sf) | model |
+Open items are in signoff/pending: the psrr stretch row's miss (psrr_stretch, with its
+three attempts), the start kick that still follows VDDA at the crossings (crossings, three
+attempts), the integrator's power-down clamps (pd_integrator_clamps), the CI time (ci_time) and
+the kit-rule script that signoff's DRC stands for (kit_rules_script).
 
-The planted faults were each caught in the same run: the reset switch at minimum length
-(zero_supply_drift 0.34 to 0.79 count), the de-integration leg copy at L = 10 um (model_transfer
-4 to 7 counts), the clamp of CODE at 0 left out (2 controller-bench failures), and the layout slip
-in the drawing script (netgen LVS mismatch in signoff/dewcim_column.toml).
-
-Open items are in signoff/pending: what the crossings (doc/crossings.md) leave open, the CI time,
-and the kit-rule script that signoff's DRC stands for. The PSRR stretch row is missed (about 10 dB):
-it is printed and gates nothing; the supply row, which it stands behind, is met.
-
-CI time, measured on this machine with `bash .ci/run` on clean clones (the log prints the wall
-time and the sum of the runs' wall times): 49 minutes on 8 cores (commit b5c8957, 276
-core-minutes of simulation, nothing else running) and 145 minutes on 2 cores (`taskset -c 0,1`,
-commit 9b29b6e, 309 core-minutes; other simulations used the machine's other cores during its
-first hour). Both are over the aims of 30 and 100 minutes and are listed as ci_time in
-signoff/pending with what was tried; on a machine with only 2 cores of this speed the
-120-minute stop would end the run. A whole-macro run costs 2.0 to 2.7 minutes of one core per
-simulated microsecond.
+CI time, measured on this machine with `bash .ci/run` on clean clones of @COMMIT@ (the log
+prints the wall time and the sum of the runs' wall times): @CITIME@
 
 ## Model
 
@@ -114,7 +91,7 @@ gives it:
 | iu_na, iped_na, id_na | nA | bias + column + integrator in reset, DC: currents out of SUM at k = 16 and the pedestal alone, Id into SUM |
 | v_inj_mv | mV | VOUT - VCM five clocks after a sharp reset release |
 | v_th_mv, t_cmp_ns | mV, ns | a 0.9 mV-a-clock ramp of VOUT through VCM with the comparator clocked by the kit's clock gate |
-| c_sup | mV/mV | the same ramp under the supply bench's ripple, threshold shift per mV peak to peak |
+| c_sup | mV/mV | the same ramp under the supply row's ripple, threshold shift per mV peak to peak |
 | t_set_u_us, t_set_d_us | us | the bias bench (VBN and PG into their 0.2 % bands after PD) |
 | noise_counts, cf_pf | count, pF | the noise bench (.noise estimate at full scale, Cf from its AC run) |
 
