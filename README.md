@@ -162,6 +162,11 @@ and failures = 2.
 After PD falls, a 2-clock synchroniser leads into WAKE, 100 clocks with the integrator held in
 reset and the bias start-up assists on for the first 50. The zero frame follows, then READY
 rises. A frame is RST 4 clocks, INT 32, DEINT until the comparator trips (at most 100), END 1.
+The zero code holds for the die temperature at wake-up, not across temperature: after the
+temperature has moved from one end of the range to the other, codes are off by more than the
+transfer row's 2 counts, so the macro must be woken again (PD high, then low) once the
+temperature has moved (the datasheet, Timing, gives the cause). A move of the supply alone
+after wake-up needs no new zero code.
 
 | item | timing |
 |---|---|

@@ -81,13 +81,24 @@ run back to back while CONV is high. From PD's release: a 2-clock synchroniser, 
 READY. A frame that reaches the DEINT limit raises no VALID and is followed by a 32-clock reset.
 PD acts at once, with or without a clock; an interrupted frame raises no VALID.
 
+The zero code holds for the die temperature at wake-up, not across temperature. Through DEINT
+the OTA's input pair needs Id/Gm across its inputs, so SUM is no virtual ground and the
+comparator trips some clocks after the charge on Cf has crossed zero. Every frame carries that
+excess and the zero code removes it, but only at the temperature where it was taken: at a fixed
+tail current the pair's Gm falls as the temperature rises. After the temperature has moved from
+one end of the range to the other, codes are off by more than the transfer row's 2 counts, so
+the macro must be woken again (PD high, then low) once the temperature has moved; how far it may
+move before a code leaves the row is not characterised. The supply alone may move after
+wake-up: the zero_supply_drift row (H4) holds the zero conversion's change across 1.08 to
+1.32 V within a quarter count.
+
 | item | timing |
 |---|---|
 | CONV | sampled on rising CLK edges in IDLE and in END |
 | A | read only during INT; hold it from the edge that samples CONV high to the end of INT: 36 clocks, 64 after a timeout |
 | VALID | high for one clock from the edge that ends DEINT; CODE changes on that edge and holds until the next VALID |
 | READY | high only in IDLE; weights may be written only while it is high |
-| conversion time | RST 4 + INT 32 + DEINT (4k + 4 for the pedestal + about 3 for the comparator's latency) + END 1 clocks: about 1.08 us at k = 16 |
+| conversion time | RST 4 + INT 32 + DEINT + END 1 clocks, DEINT being the raw count: 4k, 4 for the pedestal, and the integrator's lag while it sinks Id with the comparator's latency, 4k + 11 in all at typical (raw counts 11 and 75 at k = 0 and 16 give the tt wake-up figure of the run in doc/results.md, 2.615 us): about 1.12 us at k = 16 |
 | wake-up | about 2.6 us from PD's release to a valid k = 16 code (row below) |
 
 ## Specification rows
@@ -107,7 +118,11 @@ How some rows are taken:
   to peak at the clock rate, 1 ns edges, on VDDA and VDD) and its change is the supply figure.
 - The power row is VDDA's power over one whole frame between VALID pulses, IREF's 2 uA included
   (not the bench's reference diode). The logic's own power is in the controller's section below.
-- Noise is an estimate from .noise (ngspice's devices are silent in transient), at 85 C.
+- Noise is an estimate from .noise (ngspice's devices are silent in transient), at 85 C. The
+  figure is the noise of the charge on Cf at the end of a full-scale integration: the reset's
+  kT/Cf and every noise current into SUM, the OTA's own noise referred to SUM among them,
+  integrated over the 32-clock window; the OTA's output noise at VOUT at the instant of each
+  comparator decision is not in it.
 - Mismatch, reset, psrr and every block bench that places the column run on its extraction,
   as signoff supplies the drawn column to every deck that places it.
 
