@@ -98,7 +98,7 @@ wake-up: the zero_supply_drift row (H4) holds the zero conversion's change acros
 | A | read only during INT; hold it from the edge that samples CONV high to the end of INT: 36 clocks, 64 after a timeout |
 | VALID | high for one clock from the edge that ends DEINT; CODE changes on that edge and holds until the next VALID |
 | READY | high only in IDLE; weights may be written only while it is high |
-| conversion time | RST 4 + INT 32 + DEINT + END 1 clocks, DEINT being the raw count: 4k, 4 for the pedestal, and the integrator's lag while it sinks Id with the comparator's latency, 4k + 11 in all at typical (raw counts 11 and 75 at k = 0 and 16 give the tt wake-up figure of the run in doc/results.md, 2.615 us): about 1.12 us at k = 16 |
+| conversion time | RST 4 + INT 32 + DEINT + END 1 clocks, DEINT lasting the raw count: 4k + 11 clocks at typical (4 of the pedestal, the rest the integrator's lag while it sinks Id and the comparator's latency), about 1.12 us at k = 16; the 11 is what the tt wake-up figure in doc/results.md (extracted) gives after the synchroniser, WAKE and the zero frame |
 | wake-up | about 2.6 us from PD's release to a valid k = 16 code (row below) |
 
 ## Specification rows
